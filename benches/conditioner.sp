@@ -1,0 +1,48 @@
+Edge conditioner delay, edge and idle level
+
+.include spice/vernier_array.spice
+.include benches/typical_trim.spice
+
+* SUPPLY AND INPUTS
+vsupply vdd 0 {vdd}
+vin source 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
+rin source in 500
+* arm falls while in is low, then in pulses twice more into the disarmed conditioner
+varm arm_source 0 pwl(0 {vdd} 20.5n {vdd} 20.55n 0)
+rarm arm_source arm 500
+
+* CONDITIONER AND LOAD
+xdut in arm out vdd 0 edge_conditioner
+cwire out 0 3f   $ route to the first column, estimated
+
+* FIRST TWO COLUMNS ON THEIR BIAS
+xbias iref vdd 0 gm_bias
+xmirror iref trim0 trim1 trim2 vbn_start vbn_stop vbp_reset vdd 0 starve_mirror
+vtrim0 trim0_source 0 {trim_bit0*vdd}
+rtrim0 trim0_source trim0 1k
+vtrim1 trim1_source 0 {trim_bit1*vdd}
+rtrim1 trim1_source trim1 1k
+vtrim2 trim2_source 0 {trim_bit2*vdd}
+rtrim2 trim2_source trim2 1k
+rstop_idle stop_idle 0 50
+xcolumn1 out stop_idle s1 p1 q1 vbn_start vbn_stop vbp_reset vdd 0 vernier_column
+xcolumn2 s1 p1 s2 p2 q2 vbn_start vbn_stop vbp_reset vdd 0 vernier_column
+
+.control
+save in out vdd
+tran 1p 42n
+
+* MEASUREMENTS
+let half = v(vdd)[0]/2
+let low = v(vdd)[0]*0.1
+let high = v(vdd)[0]*0.9
+meas tran delay_s trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
+meas tran edge_s trig v(out) val=$&low rise=1 targ v(out) val=$&high rise=1
+meas tran idle_max max v(out) from=21n to=42n
+let delay_ps = delay_s*1e12
+let edge_ps = edge_s*1e12
+echo "delay_ps = $&delay_ps"
+echo "edge_ps = $&edge_ps"
+echo "out_idle_v = $&idle_max"
+.endc
+.end

@@ -1,0 +1,157 @@
+Selkie-Vernier transfer: eight conversions at 50 MHz
+
+.include spice/selkie_vernier.spice
+.include benches/capture_loads.spice
+.include benches/typical_trim.spice
+
+* TIMING
+* Period 0 is disarmed and shows that both lines stay low; periods 1 to 8 convert.
+.param period = 20n
+.param half = 10n
+.param edge = 50p
+.param launch0 = 2n
+.param interval0 = 500p
+.param interval1 = -100p
+.param interval2 = 0
+.param interval3 = 250p
+.param interval4 = 500p
+.param interval5 = 750p
+.param interval6 = 1000p
+.param interval7 = 1250p
+.param interval8 = 2600p
+.param arm_rise = 13n
+.param tstop = 182n
+
+* SUPPLY
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.5
+
+* LAUNCH CLOCK AND REPLICA PATH
+* 50 ohm drivers with 50 ps edges; stop is the launch clock delayed by each period's interval
+vstart start_source 0 pulse(0 {vdd} {launch0} {edge} {edge} {half-edge} {period})
+rstart start_source start 50
+vstop stop_source 0 pwl(0 0
++ {launch0+interval0} 0 {launch0+interval0+edge} {vdd}
++ {launch0+interval0+half} {vdd} {launch0+interval0+half+edge} 0
++ {launch0+1*period+interval1} 0 {launch0+1*period+interval1+edge} {vdd}
++ {launch0+1*period+interval1+half} {vdd} {launch0+1*period+interval1+half+edge} 0
++ {launch0+2*period+interval2} 0 {launch0+2*period+interval2+edge} {vdd}
++ {launch0+2*period+interval2+half} {vdd} {launch0+2*period+interval2+half+edge} 0
++ {launch0+3*period+interval3} 0 {launch0+3*period+interval3+edge} {vdd}
++ {launch0+3*period+interval3+half} {vdd} {launch0+3*period+interval3+half+edge} 0
++ {launch0+4*period+interval4} 0 {launch0+4*period+interval4+edge} {vdd}
++ {launch0+4*period+interval4+half} {vdd} {launch0+4*period+interval4+half+edge} 0
++ {launch0+5*period+interval5} 0 {launch0+5*period+interval5+edge} {vdd}
++ {launch0+5*period+interval5+half} {vdd} {launch0+5*period+interval5+half+edge} 0
++ {launch0+6*period+interval6} 0 {launch0+6*period+interval6+edge} {vdd}
++ {launch0+6*period+interval6+half} {vdd} {launch0+6*period+interval6+half+edge} 0
++ {launch0+7*period+interval7} 0 {launch0+7*period+interval7+edge} {vdd}
++ {launch0+7*period+interval7+half} {vdd} {launch0+7*period+interval7+half+edge} 0
++ {launch0+8*period+interval8} 0 {launch0+8*period+interval8+edge} {vdd}
++ {launch0+8*period+interval8+half} {vdd} {launch0+8*period+interval8+half+edge} 0)
+rstop stop_source stop 50
+
+* STATIC CONTROLS
+* arm rises after period 0's falling edges, while both inputs are low
+varm arm_source 0 pwl(0 0 {arm_rise} 0 {arm_rise+edge} {vdd})
+rarm arm_source arm 1k
+vtrim0 trim0_source 0 {trim_bit0*vdd}
+rtrim0 trim0_source trim0 1k
+vtrim1 trim1_source 0 {trim_bit1*vdd}
+rtrim1 trim1_source trim1 1k
+vtrim2 trim2_source 0 {trim_bit2*vdd}
+rtrim2 trim2_source trim2 1k
+
+* MACRO AND ITS CAPTURE REGISTERS
+xdut start stop arm trim0 trim1 trim2 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17
++ q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41
++ q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 done
++ vdd 0 selkie_vernier
+xloads q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25
++ q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49
++ q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 vdd 0 capture_loads
+cw_done done 0 2f   $ route to the control logic, estimated
+
+.tran 5p {tstop}
+
+.control
+save i(vsupply) v(vdd_source) v(start) v(stop) v(done) v(xdut.start_line) v(xdut.stop_line)
+let k = 1
+while k <= 63
+  save v(q$&k) v(xdut.xarray.s$&k) v(xdut.xarray.p$&k)
+  let k = k + 1
+end
+run
+
+let vhalf = v(vdd_source)[0]/2
+let period = 20e-9
+let launch0 = 2e-9
+
+* DISARMED LINES
+meas tran line_start_max max v(xdut.start_line) from=0 to=12e-9
+meas tran line_stop_max max v(xdut.stop_line) from=0 to=12e-9
+let disarmed_v = max(line_start_max, line_stop_max)
+echo "disarmed_line_v = $&disarmed_v"
+
+* POWER OVER THE EIGHT CONVERSIONS
+let supply_power = -v(vdd_source)*i(vsupply)
+meas tran supply_avg avg supply_power from=22e-9 to=182e-9
+let power_mw = supply_avg*1e3
+echo "supply_mw = $&power_mw"
+
+* CODES, DONE AND TAPS
+* q is read just before the falling launch edge, where the control logic captures it
+let done_worst = 0
+let n = 1
+while n <= 8
+  let launch = launch0 + n*period
+  let capture = launch + 9.9e-9
+  let window_end = launch + 10e-9
+  let edge_from = launch - 1e-9
+  meas tran start_at$&n when v(start)=$&vhalf rise=1 from=$&edge_from to=$&window_end
+  meas tran stop_at$&n when v(stop)=$&vhalf rise=1 from=$&edge_from to=$&window_end
+  meas tran done_at$&n when v(done)=$&vhalf rise=1 from=$&launch to=$&window_end
+  let done_delay = done_at$&n - start_at$&n
+  if done_delay > done_worst
+    let done_worst = done_delay
+  end
+  let interval_ps = floor((stop_at$&n - start_at$&n)*1e12 + 0.5)
+  echo -n "conversion c$&n $&interval_ps "
+  let k = 1
+  while k <= 63
+    let index = n*100 + k
+    meas tran qv$&index find v(q$&k) at=$&capture
+    if qv$&index > vhalf
+      echo -n 1
+    else
+      echo -n 0
+    end
+    let k = k + 1
+  end
+  echo
+  let n = n + 1
+end
+let done_ns = done_worst*1e9
+echo "done_ns = $&done_ns"
+
+* tap crossings of conversion 4 give the stage delays
+let launch = launch0 + 4*period
+let window_end = launch + 10e-9
+* stage 0 is the pair of line inputs
+meas tran ts0 when v(xdut.start_line)=$&vhalf rise=1 from=$&launch to=$&window_end
+meas tran tp0 when v(xdut.stop_line)=$&vhalf rise=1 from=$&launch to=$&window_end
+let start_ps = (ts0 - launch)*1e12
+let stop_ps = (tp0 - launch)*1e12
+echo "taps c4 0 $&start_ps $&stop_ps"
+let k = 1
+while k <= 63
+  meas tran ts$&k when v(xdut.xarray.s$&k)=$&vhalf rise=1 from=$&launch to=$&window_end
+  meas tran tp$&k when v(xdut.xarray.p$&k)=$&vhalf rise=1 from=$&launch to=$&window_end
+  let start_ps = (ts$&k - launch)*1e12
+  let stop_ps = (tp$&k - launch)*1e12
+  echo "taps c4 $&k $&start_ps $&stop_ps"
+  let k = k + 1
+end
+.endc
+
+.end

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below is a case that failed
+on the plan as first written, worked through by hand. The table keeps the case, its severity,
+what changed and the run that covers it. Rows marked "not yet built" name the part that will
+carry the cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - done was taken from the start line, which fires every cycle. With no stop edge the arbiters
+       keep the last code (code 32 after T = 8 ns) and it is reported as valid.
+     - serious
+     - done is the stop line's last tap, buffered. A conversion is valid only when done is low at
+       the rising clock edge and high at the falling one. A missing or late stop sets late.
+     - transfer prints done_ns from the stop line. The logic bench cases (no stop edge,
+       T = 3 x full scale, T = 12 ns after mid-scale) are not yet built.
+   * - 2
+     - The start-up figure compared the bias current at 12 us with its own value at 20 us, so a bias
+       that never starts read 0.02 %.
+     - serious
+     - The final currents come from a separate operating point with a nodeset, and both the 12 us and
+       20 us values are held against it.
+     - startup row, and the planted start-up fault, which must read about 100 %.
+   * - 3
+     - A long-channel pfet_01v8 has abs(Vt) near 1 V, so a PMOS diode over an NMOS diode or a stacked
+       cascode mirror has no headroom at 1.71 V.
+     - serious
+     - Every bias and mirror PMOS is a pfet_01v8_lvt, each branch holds one gate-source drop and one
+       saturation voltage, and the cascodes are low-voltage ones with their own bias.
+     - startup bench prints headroom_mv at ss_n20C_1v71 (50 mV or more); startup and lsb rows at
+       that corner.
+   * - 4
+     - With an NMOS beta multiplier the LSB spans 34-38 ps at ss_n20C_1v71 and 14.5-16.6 ps at
+       ff_105C_1v89, outside the 16-35 ps window.
+     - serious
+     - The beta multiplier is built on the PMOS side with pfet_01v8_lvt, whose mobility moves less
+       with temperature, and an n-diffusion resistor whose R squared tracks it.
+     - stage bench at three corners (design notes); lsb and range rows at every corner.
+   * - 5
+     - The node between the switching and the starving NMOS shares its charge with the starved node,
+       so the swing and the LSB follow the threshold (spread 2.5 times over corners).
+     - serious
+     - The starving NMOS sits next to the starved node and the switching NMOS next to vss, so the
+       inner node is discharged by the switch and never by the starved node.
+     - stage bench at three corners; lsb row.
+   * - 6
+     - A NAND2 with two inverters gives NOT(in AND arm), so the lines idle high and fire on the
+       falling clock edge, the edge that captures q.
+     - moderate
+     - NAND2 and three inverters, so a disarmed line idles low.
+     - transfer prints disarmed_line_v for a disarmed period with both inputs pulsing.
+   * - 7
+     - A stop tap drives the arbiter clock and a start tap only its data input. The stop stage gets
+       4 ps of unstarved delay that follows the supply, and the static droop shift reaches 1.6 LSB.
+     - moderate
+     - Every start tap carries a dummy arbiter clock load and every stop tap a dummy data load.
+     - droop row.
+   * - 8
+     - A trim change while armed passes through other codes (3 to 4 through 0 or 7), and the start
+       bias takes up to 40 ns to settle, so several valid conversions are wrong.
+     - moderate
+     - The control logic owns the trim pins, applies a new code only while disarmed, and holds valid
+       low for 32 cycles.
+     - not yet built (control logic and its bench).
+   * - 9
+     - A glitch gives two stop edges in one cycle, and the arbiters before and after the point where
+       the low gap dies take different edges.
+     - moderate
+     - None in the circuit. The stop input is a clock through logic, so a clean edge is the
+       integrator's to provide.
+     - the datasheet's input requirements (not yet built).
+   * - 10
+     - Once the array is extracted, a patch to its SPICE no longer moves the model, so an INL fault
+       written that way cannot be caught.
+     - moderate
+     - The INL fault is a slip in a block that stays schematic, or a per-column slip in the layout
+       script that only extraction sees.
+     - not yet built (model and layout step).
+   * - 11
+     - With 2 ps per stage and 3 ps per arbiter of mismatch, 1.5-2.6 % of seed sets exceed the
+       1.5 LSB INL row at ff_105C_1v89.
+     - moderate
+     - Sigma of each stage's LSB and of each arbiter's offset at most 1.5 ps, budgeted at each
+       corner's LSB.
+     - inl row, five samples at each corner (not yet built: model step).
+   * - 12
+     - The transistor benches counted ones in raw q, so capture, bubble correction and valid never saw
+       transistor outputs, and a 1024-cycle hold-off would cost 20 us of transient.
+     - moderate
+     - The hold-off is a parameter, and the control runs in d_cosim inside transfer and agreement.
+     - function rows, once the control logic is in (not yet built).
+   * - 13
+     - About 1,700 BSIM4 devices at 2-3 ps steps make an 8-conversion transient take 6-13 minutes, and
+       the whole CI 135-225 CPU minutes.
+     - moderate
+     - One whole-macro conversion is timed at ss_n20C_1v71 and each bench's time limit is set from it.
+     - the timing in the design notes.
+   * - 14
+     - The droop bench aimed its interval at code 32 and then drooped every conversion, so the quiet
+       code at that interval was never measured. A real shift of 2.6 LSB from position 32.1 could
+       read as two whole codes and pass.
+     - serious
+     - The droop bench converts once quietly and three times drooped at the same interval, and the
+       shift is taken in fractions of an LSB from the interpolated tap crossings, at the arbiters'
+       threshold skew estimated from the quiet code.
+     - droop row; tests of the shift script.

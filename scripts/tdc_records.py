@@ -1,0 +1,112 @@
+import math
+import sys
+from dataclasses import dataclass, field
+
+STAGES = 63
+
+
+class RecordError(Exception):
+    pass
+
+
+@dataclass
+class Conversion:
+    label: str
+    interval_ps: float
+    bits: str
+
+    @property
+    def code(self):
+        return self.bits.count("1")
+
+    @property
+    def bubbled(self):
+        return "01" in self.bits
+
+
+@dataclass
+class Label:
+    conversion: Conversion | None = None
+    taps: dict = field(default_factory=dict)  # stage -> (start_ps, stop_ps)
+
+    def complete_taps(self, name):
+        missing = [stage for stage in range(STAGES + 1) if stage not in self.taps]
+        if missing:
+            raise RecordError(f"label {name}: no taps for stage {missing[0]} ({len(missing)} stages missing)")
+        return self.taps
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RecordError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{where}: '{text}' is not a finite number")
+    return value
+
+
+def parse_conversion(words, where):
+    if len(words) != 4:
+        raise RecordError(f"{where}: a conversion record has 4 fields, found {len(words)}")
+    _, label, interval, bits = words
+    if len(bits) != STAGES or set(bits) - {"0", "1"}:
+        raise RecordError(f"{where}: bits must be {STAGES} characters of 0 and 1")
+    return Conversion(label, number(interval, where), bits)
+
+
+def parse_taps(words, where):
+    if len(words) != 5:
+        raise RecordError(f"{where}: a taps record has 5 fields, found {len(words)}")
+    _, label, stage, start, stop = words
+    if not stage.isdigit() or int(stage) > STAGES:
+        raise RecordError(f"{where}: stage '{stage}' is not 0 to {STAGES}")
+    return label, int(stage), number(start, where), number(stop, where)
+
+
+def read_records(path):
+    """Return the log's labels, in order of first appearance."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as log:
+            lines = log.read().splitlines()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from None
+
+    labels = {}
+    for line_number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0] not in ("conversion", "taps"):
+            continue
+        where = f"{path}:{line_number}"
+
+        if words[0] == "conversion":
+            conversion = parse_conversion(words, where)
+            entry = labels.setdefault(conversion.label, Label())
+            if entry.conversion is not None:
+                raise RecordError(f"{where}: a second conversion for label {conversion.label}")
+            entry.conversion = conversion
+        else:
+            label, stage, start, stop = parse_taps(words, where)
+            entry = labels.setdefault(label, Label())
+            if stage in entry.taps:
+                raise RecordError(f"{where}: a second taps record for label {label} stage {stage}")
+            entry.taps[stage] = (start, stop)
+
+    if not labels:
+        raise RecordError(f"{path}: no conversion or taps records")
+    return labels
+
+
+def run(compute, argv):
+    """Run a command that prints figures only when every one of them could be computed."""
+    if len(argv) != 2:
+        print(f"usage: {argv[0]} LOG", file=sys.stderr)
+        return 2
+    try:
+        lines = compute(read_records(argv[1]))
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    return 0

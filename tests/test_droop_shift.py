@@ -1,0 +1,67 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).parents[1] / "scripts" / "droop_shift.py"
+CASES = Path(__file__).parent / "cases"
+
+
+def run(log):
+    return subprocess.run([sys.executable, SCRIPT, log], capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    pairs = (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    return {name: float(value) for name, value in pairs}
+
+
+# the largest shift is negative and comes last in one case, positive and first in the other
+@pytest.mark.parametrize("case, shift, code_shift", [
+    ("droop_largest_last.log", 1.3, 1),
+    ("droop_largest_first.log", 1.6, 2),
+])
+def test_largest_shift(case, shift, code_shift):
+    found = figures(run(CASES / case))
+    assert found["shift_lsb"] == pytest.approx(shift, abs=1e-3)
+    assert found["code_shift"] == code_shift
+    assert found["code_mid"] == 32
+
+
+def test_swapped_lines_fail(tmp_path):
+    swapped = []
+    for line in (CASES / "droop_largest_last.log").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == "taps":
+            words[3], words[4] = words[4], words[3]
+        swapped.append(" ".join(words))
+    log = tmp_path / "swapped.log"
+    log.write_text("\n".join(swapped) + "\n")
+    result = run(log)
+    assert result.returncode != 0
+    assert "never falls" in result.stderr
+
+
+def test_quiet_code_at_full_scale_fails(tmp_path):
+    text = (CASES / "droop_largest_last.log").read_text()
+    log = tmp_path / "full_scale.log"
+    log.write_text(text.replace("conversion quiet 800 " + "1" * 32 + "0" * 31, "conversion quiet 800 " + "1" * 63))
+    result = run(log)
+    assert result.returncode != 0
+    assert "quiet code 63" in result.stderr
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.log", "cannot read"),
+    ("droop_no_quiet.log", "label quiet"),
+    ("droop_only_quiet.log", "no drooped label"),
+    ("garbled_bits.log", "63 characters"),
+    ("garbled_number.log", "not a number"),
+])
+def test_bad_input_fails(case, message):
+    result = run(CASES / case)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout

@@ -1,0 +1,73 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).parents[1] / "scripts" / "transfer_codes.py"
+CASES = Path(__file__).parent / "cases"
+
+
+def run(log):
+    return subprocess.run([sys.executable, SCRIPT, log], capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    pairs = (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    return {name: float(value) for name, value in pairs}
+
+
+def test_clean_transfer():
+    found = figures(run(CASES / "transfer_clean.log"))
+    assert found["code_errors"] == 0
+    assert found["offset_code"] == 2
+    assert found["lsb_ps"] == pytest.approx(24.0)
+    assert found["t1_ps"] == pytest.approx(80.0)
+    assert found["t2_ps"] == pytest.approx(56.0)
+    assert found["range_ns"] == pytest.approx(1.512)
+
+
+def test_each_failure_kind_counts_once():
+    result = run(CASES / "transfer_faulty.log")
+    assert figures(result)["code_errors"] == 3
+    assert "c4 400 ps code 21 bubbled off-line" in result.stdout
+    assert "c6 610 ps code 27 non-monotonic" in result.stdout
+    assert "c8 1000 ps code 42 off-line" in result.stdout
+
+
+def test_taps_come_from_first_label_with_taps():
+    assert figures(run(CASES / "transfer_faulty.log"))["lsb_ps"] == pytest.approx(24.0)
+
+
+def test_swapped_lines_give_negative_lsb(tmp_path):
+    swapped = []
+    for line in (CASES / "transfer_clean.log").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == "taps":
+            words[3], words[4] = words[4], words[3]
+        swapped.append(" ".join(words))
+    log = tmp_path / "swapped.log"
+    log.write_text("\n".join(swapped) + "\n")
+    assert figures(run(log))["lsb_ps"] == pytest.approx(-24.0)
+
+
+def test_no_line_makes_every_conversion_an_error():
+    result = run(CASES / "transfer_no_line.log")
+    assert figures(result)["code_errors"] == 3
+    assert result.stdout.startswith("note:")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.log", "cannot read"),
+    ("transfer_no_zero.log", "interval 0"),
+    ("transfer_no_taps.log", "no taps"),
+    ("garbled_bits.log", "63 characters"),
+    ("garbled_fields.log", "5 fields"),
+    ("garbled_number.log", "not a number"),
+])
+def test_bad_input_fails(case, message):
+    result = run(CASES / case)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
