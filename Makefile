@@ -1,6 +1,7 @@
 CONFIG := signoff/selkie_vernier.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt_027C_1v80 ss_n20C_1v71 ff_105C_1v89
+CORES := $(shell nproc)
 PYTEST ?= python3 -m pytest
 
 .PHONY: run test unit signoff stage trim conditioner corners clean
@@ -18,7 +19,7 @@ unit:
 signoff:
 	@status=0; \
 	for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
+		signoff run -j $(CORES) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -25,8 +25,12 @@ rtrim1 trim1_source trim1 1k
 vtrim2 trim2_source 0 {trim_bit2*vdd}
 rtrim2 trim2_source trim2 1k
 rstop_idle stop_idle 0 50
-xcolumn1 out stop_idle s1 p1 q1 vbn_start vbn_stop vbp_reset vdd 0 vernier_column
-xcolumn2 s1 p1 s2 p2 q2 vbn_start vbn_stop vbp_reset vdd 0 vernier_column
+xstartreset out start_reset vdd 0 line_reset_driver
+xstopreset stop_idle stop_reset vdd 0 line_reset_driver
+creststart start_reset 0 0.33p
+creststop stop_reset 0 0.33p
+xcolumn1 out stop_idle s1 p1 q1 start_reset stop_reset vbn_start vbn_stop vbp_reset vdd 0 vernier_column
+xcolumn2 s1 p1 s2 p2 q2 start_reset stop_reset vbn_start vbn_stop vbp_reset vdd 0 vernier_column
 
 .control
 save in out vdd

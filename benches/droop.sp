@@ -68,9 +68,10 @@ end
 
 * AIMING RUN
 * one quiet conversion at the default interval gives each tap's skew
-tran 5p 14n
+tran 20p 14n
 let vhalf = v(vdd_source)[0]/2
 let launch = 2e-9
+let edge_from = 1e-9
 let window_end = 12e-9
 meas tran aim_start when v(start)=$&vhalf rise=1 from=1e-9 to=$&window_end
 meas tran aim_stop when v(stop)=$&vhalf rise=1 from=1e-9 to=$&window_end
@@ -86,8 +87,8 @@ while k <= 63
 end
 let k = 1
 while k <= 63
-  meas tran aim_ts$&k when v(xdut.xarray.s$&k)=$&vhalf rise=1 from=$&launch to=$&window_end
-  meas tran aim_tp$&k when v(xdut.xarray.p$&k)=$&vhalf rise=1 from=$&launch to=$&window_end
+  meas tran aim_ts$&k when v(xdut.xarray.s$&k)=$&vhalf rise=1 from=$&edge_from to=$&window_end
+  meas tran aim_tp$&k when v(xdut.xarray.p$&k)=$&vhalf rise=1 from=$&edge_from to=$&window_end
   let k = k + 1
 end
 
@@ -110,7 +111,7 @@ echo "aim_code $&code interval_mid_ps $&interval_mid_ps"
 alterparam interval = $&interval_mid
 alterparam catchup = $&catchup_mid
 reset
-tran 5p 72n
+tran 20p 72n
 
 let vhalf = v(vdd_source)[0]/2
 let n = 0
@@ -134,11 +135,16 @@ while n <= 3
   meas tran start_at$&n when v(start)=$&vhalf rise=1 from=$&edge_from to=$&window_end
   meas tran stop_at$&n when v(stop)=$&vhalf rise=1 from=$&edge_from to=$&window_end
   let interval_ps = (stop_at$&n - start_at$&n)*1e12
-  echo -n "conversion $label $&interval_ps "
   let k = 1
   while k <= 63
     let index = n*100 + k
     meas tran qv$&index find v(q$&k) at=$&capture
+    let k = k + 1
+  end
+  echo -n "conversion $label $&interval_ps "
+  let k = 1
+  while k <= 63
+    let index = n*100 + k
     if qv$&index > vhalf
       echo -n 1
     else
@@ -147,16 +153,16 @@ while n <= 3
     let k = k + 1
   end
   echo
-  meas tran ts_line$&n when v(xdut.start_line)=$&vhalf rise=1 from=$&launch to=$&window_end
-  meas tran tp_line$&n when v(xdut.stop_line)=$&vhalf rise=1 from=$&launch to=$&window_end
+  meas tran ts_line$&n when v(xdut.start_line)=$&vhalf rise=1 from=$&edge_from to=$&window_end
+  meas tran tp_line$&n when v(xdut.stop_line)=$&vhalf rise=1 from=$&edge_from to=$&window_end
   let start_ps = (ts_line$&n - launch)*1e12
   let stop_ps = (tp_line$&n - launch)*1e12
   echo "taps $label 0 $&start_ps $&stop_ps"
   let k = 1
   while k <= 63
     let index = n*100 + k
-    meas tran ts$&index when v(xdut.xarray.s$&k)=$&vhalf rise=1 from=$&launch to=$&window_end
-    meas tran tp$&index when v(xdut.xarray.p$&k)=$&vhalf rise=1 from=$&launch to=$&window_end
+    meas tran ts$&index when v(xdut.xarray.s$&k)=$&vhalf rise=1 from=$&edge_from to=$&window_end
+    meas tran tp$&index when v(xdut.xarray.p$&k)=$&vhalf rise=1 from=$&edge_from to=$&window_end
     let start_ps = (ts$&index - launch)*1e12
     let stop_ps = (tp$&index - launch)*1e12
     echo "taps $label $&k $&start_ps $&stop_ps"

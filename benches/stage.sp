@@ -4,15 +4,17 @@ Selkie-Vernier stage delays and their supply sensitivity
 .include benches/typical_trim.spice
 .include benches/column_slice.spice
 
-* THREE SUPPLIES
-* The supply sensitivity comes from the slices at vdd - 45 mV and vdd + 45 mV in the same run.
+* THREE SUPPLIES, ONE BIAS
+* The slices at vdd - 45 mV and vdd + 45 mV share the bias of the nominal one, as the stages do in a
+* droop, where the decoupled vbn lines hold their currents.
 .param step = 0.045
 vnominal supply_nominal 0 {vdd}
 vlow supply_low 0 {vdd-step}
 vhigh supply_high 0 {vdd+step}
-xnominal supply_nominal 0 column_slice level={vdd}
-xlow supply_low 0 column_slice level={vdd-step}
-xhigh supply_high 0 column_slice level={vdd+step}
+xbias vbn_start vbn_stop vbp_reset supply_nominal 0 bias_chain
+xnominal supply_nominal 0 vbn_start vbn_stop vbp_reset column_slice level={vdd}
+xlow supply_low 0 vbn_start vbn_stop vbp_reset column_slice level={vdd-step}
+xhigh supply_high 0 vbn_start vbn_stop vbp_reset column_slice level={vdd+step}
 
 .save v(xnominal.s2) v(xnominal.s4) v(xnominal.p2) v(xnominal.p4)
 .save v(xlow.s2) v(xlow.s4) v(xlow.p2) v(xlow.p4)

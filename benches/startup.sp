@@ -63,7 +63,7 @@ foreach device xbias.xcore.xmp1 xbias.xcore.xmp2a xbias.xcore.xmp2b xbias.xcore.
     set tightest = $device
   end
 end
-foreach device xbias.xcore.xmn1 xbias.xcore.xmn2 xmirror.xmnin1 xmirror.xmnin2 xmirror.xmnmaster xmirror.xmnreset1 xmirror.xmnreset2 xmirror.xmnreset3 xmirror.xmnreset4 xmirror.xmncascode xmirror.xmnstart xmirror.xmnstop
+foreach device xbias.xcore.xmn1 xbias.xcore.xmn2 xmirror.xmnin1 xmirror.xmnin2 xmirror.xmnmaster xmirror.xmnreset1 xmirror.xmnreset2 xmirror.xmncascode xmirror.xmnstart xmirror.xmnstop
   let margin = abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
   if margin < worst
     let worst = margin

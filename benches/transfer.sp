@@ -72,7 +72,7 @@ xloads q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q2
 + q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 vdd 0 capture_loads
 cw_done done 0 2f   $ route to the control logic, estimated
 
-.tran 5p {tstop}
+.tran 20p {tstop}
 
 .control
 save i(vsupply) v(vdd_source) v(start) v(stop) v(done) v(xdut.start_line) v(xdut.stop_line)
@@ -110,17 +110,24 @@ while n <= 8
   let edge_from = launch - 1e-9
   meas tran start_at$&n when v(start)=$&vhalf rise=1 from=$&edge_from to=$&window_end
   meas tran stop_at$&n when v(stop)=$&vhalf rise=1 from=$&edge_from to=$&window_end
-  meas tran done_at$&n when v(done)=$&vhalf rise=1 from=$&launch to=$&window_end
+  * done may come after the falling edge for an interval beyond full scale; it is still timed
+  let done_end = launch + 19e-9
+  meas tran done_at$&n when v(done)=$&vhalf rise=1 from=$&launch to=$&done_end
   let done_delay = done_at$&n - start_at$&n
   if done_delay > done_worst
     let done_worst = done_delay
   end
   let interval_ps = floor((stop_at$&n - start_at$&n)*1e12 + 0.5)
-  echo -n "conversion c$&n $&interval_ps "
   let k = 1
   while k <= 63
     let index = n*100 + k
     meas tran qv$&index find v(q$&k) at=$&capture
+    let k = k + 1
+  end
+  echo -n "conversion c$&n $&interval_ps "
+  let k = 1
+  while k <= 63
+    let index = n*100 + k
     if qv$&index > vhalf
       echo -n 1
     else
@@ -136,17 +143,18 @@ echo "done_ns = $&done_ns"
 
 * tap crossings of conversion 4 give the stage delays
 let launch = launch0 + 4*period
+let edge_from = launch - 1e-9
 let window_end = launch + 10e-9
 * stage 0 is the pair of line inputs
-meas tran ts0 when v(xdut.start_line)=$&vhalf rise=1 from=$&launch to=$&window_end
-meas tran tp0 when v(xdut.stop_line)=$&vhalf rise=1 from=$&launch to=$&window_end
+meas tran ts0 when v(xdut.start_line)=$&vhalf rise=1 from=$&edge_from to=$&window_end
+meas tran tp0 when v(xdut.stop_line)=$&vhalf rise=1 from=$&edge_from to=$&window_end
 let start_ps = (ts0 - launch)*1e12
 let stop_ps = (tp0 - launch)*1e12
 echo "taps c4 0 $&start_ps $&stop_ps"
 let k = 1
 while k <= 63
-  meas tran ts$&k when v(xdut.xarray.s$&k)=$&vhalf rise=1 from=$&launch to=$&window_end
-  meas tran tp$&k when v(xdut.xarray.p$&k)=$&vhalf rise=1 from=$&launch to=$&window_end
+  meas tran ts$&k when v(xdut.xarray.s$&k)=$&vhalf rise=1 from=$&edge_from to=$&window_end
+  meas tran tp$&k when v(xdut.xarray.p$&k)=$&vhalf rise=1 from=$&edge_from to=$&window_end
   let start_ps = (ts$&k - launch)*1e12
   let stop_ps = (tp$&k - launch)*1e12
   echo "taps c4 $&k $&start_ps $&stop_ps"

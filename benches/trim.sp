@@ -5,7 +5,8 @@ Selkie-Vernier LSB at each trim code
 .include benches/column_slice.spice
 
 vsupply supply 0 {vdd}
-xslice supply 0 column_slice level={vdd}
+xbias vbn_start vbn_stop vbp_reset supply 0 bias_chain
+xslice supply 0 vbn_start vbn_stop vbp_reset column_slice level={vdd}
 
 .control
 save v(xslice.s2) v(xslice.s4) v(xslice.p2) v(xslice.p4) v(supply)

@@ -14,6 +14,13 @@ Operating point solved at zero supply
   The source now has a dc value of {vdd} beside its ramp. The transient still starts from
   zero because it runs with ``uic``.
 
+Stop cascode at the edge of saturation
+  After the line currents rose, the least VDS - VDS,sat over the bias and mirror devices, from
+  the startup bench, was 58.7 mV at ss_n20C_1v71 (the plan asks for 50 mV there) but -4.8 mV at
+  tt_027C_1v80, in the stop line's cascode xmcstop. The stop diode carries 58 uA at W=0.5, so
+  vbn_stop sits high and leaves the cascode little room. A wider stop diode or a lower cascode
+  gate would restore it. Neither was tried in this cut.
+
 Low-voltage cascode bias too strong
   The PMOS cascode gate sat at 0.49 V and pushed the master cascode into triode
   (-218 mV of saturation margin at tt_027C_1v80). The W=0.42 L=4 bias diode was far too
@@ -55,9 +62,31 @@ PMOS stack shared charge with the starved node
   next to x, the PMOS twin of design review finding 5.
 
 Line reset too slow
-  The first reset took 560-900 ps a stage against a 150 ps set edge, which over 63 stages would
-  have run into the next conversion. The starving PMOS is now W=12 and the switching PMOS sits
-  next to x.
+  The first reset took 560-900 ps a stage against a 150 ps set edge. A wider starving PMOS
+  (W=12) and switching PMOS brought it to about 220 ps, with the reset still rippling from
+  stage to stage.
+
+Lines not reset before the next conversion
+  The first whole-macro runs converted once and then failed. In the transfer bench at
+  ss_n20C_1v71 done never rose after the first conversion and the codes stuck at 21-23, and in
+  the droop bench at tt_027C_1v80 both lines stopped near stage 28-32 in every conversion after
+  the quiet one. Probed in a scratch copy of the droop deck, stage 29 was still high 8 ns after
+  the falling input edge, and the reset reached stage 28 only 13 ns after it. The reset rippled
+  at about 430 ps a stage, because the high-skewed restoring inverter (W=6 PMOS, W=1 NMOS)
+  pulls its tap down slowly and that slow edge then turns on the next stage's series PMOS late.
+  63 stages need 27 ns against the 10 ns low half of the cycle. Stronger reset devices reached
+  only 210-230 ps a stage and slowed the set edge.
+  Each line is now precharged at once: the line's own input, buffered by line_reset_driver,
+  gates every stage's precharge PMOS, so all 63 starved nodes rise together within about
+  250 ps. The starving PMOS on vbp_reset stays in the precharge path and bounds the current of
+  126 nodes charged at once. A first try deadlocked, because a stage whose input was still high
+  kept its pull-down on (the NMOS helper bypasses the starving device) and the starved
+  precharge could not lift x. An enable NMOS at the foot of the pull-down, gated by the same
+  reset, now cuts it. It stays on through the conversion, so the set edge only sees its small
+  series resistance (W=8 at first, W=4 after the power cut below).
+  With the first driver (6/3 and 40/20 um) the reset lifted about 0.5 ns after the line input
+  in a chain test, so the first stage of each line waits for it. Both lines wait alike, so the
+  wait falls out of the interval and only moves the arrival of done.
 
 Starving devices kick the bias lines
   With the starving NMOS next to x, the node b under it charges to about vbn - Vt during reset
@@ -78,28 +107,61 @@ Stage twice as slow as planned
   starved node's slope. The textbook order (switching NMOS next to x, starving NMOS at vss) was
   no faster (t1 of 96 ps for a 10 ps LSB) and shares charge with x, so it was not taken. The
   restoring PMOS went from 3 to 6 um, the switching NMOS from 2 to 3 um and the switching PMOS
-  from 1.5 to 1 um. The stage bench, on the real bias at trim code 4, then printed:
+  from 1.5 to 1 um.
+
+Supply sensitivity measured with the bias moving
+  The first stage bench gave each supply slice its own bias chain, so at vdd - 45 mV the bias
+  currents fell with the supply and cancelled most of the change in swing. It printed a supply
+  sensitivity S of -0.05 at tt_027C_1v80, while the droop bench, whose vbn lines hold their
+  currents through a fast droop, saw the stop line slow by 1.9 ps a stage and the start line by
+  0.2 ps a stage (a shift of 2.4 LSB at mid-scale, about S = 1.4). The three slices of the stage
+  bench now share one bias chain at the nominal supply, which is the droop case. In a chain of
+  columns with the bias held fixed, S stayed between 0.82 and 0.89 whether the restoring NMOS was
+  W=1 or a long W=0.42 device, because the faster stop line keeps more of its delay in parts that
+  follow the supply like a gate.
+
+Droop shift over 2 LSB
+  With both vbn lines decoupled to vss only, the droop bench printed shifts of 2.22 LSB at
+  tt_027C_1v80, 1.85 LSB at ss_n20C_1v71 and 2.40 LSB at ff_105C_1v89, every one toward a higher
+  code, and the largest with the droop complete before the start edge. The LSB shrinks with the
+  supply while the vbn lines hold the starving currents. About a sixth of each line's
+  decoupling now goes to vdd (a pfet_01v8_lvt capacitor of 4 x 100 um2 beside 20 of the NMOS
+  ones), so a fast droop lowers vbn by about 15 mV and the starving currents by about 4 %. That
+  lengthens the start line's starved delay more than the stop line's and cancels most of the
+  loss. The diodes still set vbn at DC, so slow supply changes see the bias as before. The droop
+  bench then printed 1.03 LSB at tt_027C_1v80 and 1.17 LSB at ff_105C_1v89.
+
+Power over the limit
+  With the line-wide reset, a two-conversion transfer run at tt_027C_1v80 printed 1.63 mW against
+  the specification's 1.5 mW. Each line's reset net then carried 0.78 pF (64 enable gates of
+  W=8 and the precharge switches), switched every cycle, about 0.25 mW for both lines, and the
+  charge that fills node b through the starving device costs about 0.1 mW. The enable NMOS went
+  from W=8 to W=4, the reset driver from 40/20 um to 24/12 um, and the precharge bias from
+  20 uA to 10 uA. The line currents rose by about 7 % to keep the LSB.
+
+Stage figures
+  The stage bench, on the real bias at trim code 4 with the three slices on one bias, printed:
 
   ============== ======= ======= ======== =====================
   corner         t1 (ps) t2 (ps) LSB (ps) supply sensitivity S
   ============== ======= ======= ======== =====================
-  ss_n20C_1v71   143.3   117.0   26.3     -0.20
-  tt_027C_1v80   122.4    98.7   23.7     -0.05
-  ff_105C_1v89   105.3    85.6   19.7      0.23
+  tt_027C_1v80   126.6   102.3   24.4      0.75
   ============== ======= ======= ======== =====================
 
-  The stop line then needs 63 x 117 ps = 7.4 ns at ss_n20C_1v71, so done rises about 9.1 ns
-  after launch at full scale there, inside the 10 ns limit but over the plan's 8 ns budget.
+  The stop line needs 63 x 102 ps = 6.4 ns at tt_027C_1v80 and more at ss_n20C_1v71, which with
+  the first stage's wait for its reset and a full-scale interval puts done close to the 10 ns
+  limit there and over the plan's 8 ns budget.
 
 Mirror diodes one eighth of the stage
   At the stage's currents a W=1 diode per line would have drawn 60 uA and 95 uA of static
   bias. The line diodes are now W=0.5 L=0.5, one eighth of the W=4 starving device, and carry
-  about 30 uA and 47 uA.
+  about 35 uA and 58 uA at trim code 4.
 
 Trim step
   The trim legs are 2, 4 and 8 mirror units, about 3 % of the start current a step. The trim
-  bench printed an LSB from 32.9 ps at code 0 to 18.2 ps at code 7 at tt_027C_1v80, with code 4
-  (23.7 ps) nearest 24 ps, which stays the typical code.
+  bench printed an LSB from 31.3 ps at code 0 to 19.4 ps at code 7 at tt_027C_1v80, with code 4
+  (24.0 ps) nearest 24 ps, which is the typical code. The start line takes 67 units and the
+  stop line 124 units.
 
 Arbiter
 -------

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below is a case that failed
-on the plan as first written, worked through by hand. The table keeps the case, its severity,
-what changed and the run that covers it. Rows marked "not yet built" name the part that will
-carry the cover.
+The plan was reviewed before any circuit was drawn. Findings 1 to 13 are cases that failed on
+the plan as first written, worked through by hand. Finding 14 came from a second reading of the
+plan and the benches, and finding 15 from the first whole-macro transient, which changed the
+line reset. The table keeps the case, its severity, what changed and the run that covers it.
+Rows marked "not yet built" name the part that will carry the cover.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +114,13 @@ carry the cover.
        shift is taken in fractions of an LSB from the interpolated tap crossings, at the arbiters'
        threshold skew estimated from the quiet code.
      - droop row; tests of the shift script.
+   * - 15
+     - Found in the first whole-macro transient, not by reading. The reset rippled through the
+       stages at about 430 ps a stage, because the high-skewed restoring inverter pulls its tap
+       down slowly. A line needed 27 ns to reset against the 10 ns low half of the cycle, so
+       every conversion after the first stopped part-way along the lines.
+     - serious
+     - Each line is precharged at once by its own input, buffered (line_reset_driver), through
+       the starving PMOS on vbp_reset. An enable NMOS at the foot of each pull-down cuts it
+       while the line is reset.
+     - transfer (eight back-to-back conversions at 50 MHz) and droop, at every corner.

@@ -6,6 +6,7 @@ COLUMNS = 63
 TAP_WIRE = "2f"
 OUTPUT_WIRE = "1f"
 RAIL_WIRE = "50f"
+RESET_WIRE = "60f"
 
 
 def mos(name, drain, gate, source, body, model, width, length):
@@ -29,9 +30,10 @@ def column_subcircuit():
         "* ONE COLUMN",
         "* Both taps carry the same load: the start tap a dummy clock load beside the arbiter's data",
         "* input, the stop tap a dummy data load beside its clock input.",
-        ".subckt vernier_column start_in stop_in start_out stop_out q vbn_start vbn_stop vbp_reset vdd vss",
-        "xstart start_in start_out vbn_start vbp_reset vdd vss delay_stage",
-        "xstop stop_in stop_out vbn_stop vbp_reset vdd vss delay_stage",
+        ".subckt vernier_column start_in stop_in start_out stop_out q start_reset stop_reset vbn_start vbn_stop",
+        "+ vbp_reset vdd vss",
+        "xstart start_in start_out start_reset vbn_start vbp_reset vdd vss delay_stage",
+        "xstop stop_in stop_out stop_reset vbn_stop vbp_reset vdd vss delay_stage",
         "xarbiter start_out stop_out q vdd vss tspc_arbiter",
         "xclockload start_out vdd vss arbiter_clock_load",
         "xdataload stop_out vdd vss arbiter_data_load",
@@ -42,18 +44,32 @@ def column_subcircuit():
     ]
 
 
+def reset_driver_subcircuit():
+    return [
+        "* LINE RESET DRIVER",
+        "* Drives the precharge and enable gates of one line's 64 stages, about 0.45 pF with wire.",
+        ".subckt line_reset_driver line reset vdd vss",
+        *inverter("first", "line", "line_b", 4, 2),
+        *inverter("second", "line_b", "reset", 24, 12),
+        "cline_b line_b vss 1f",
+        f"creset reset vss {RESET_WIRE}",
+        ".ends line_reset_driver",
+    ]
+
+
 def column(k):
     start_in = "start_in" if k == 1 else f"s{k - 1}"
     stop_in = "stop_in" if k == 1 else f"p{k - 1}"
-    return [f"xcolumn{k} {start_in} {stop_in} s{k} p{k} q{k} vbn_start vbn_stop vbp_reset vdd vss vernier_column"]
+    return [f"xcolumn{k} {start_in} {stop_in} s{k} p{k} q{k} start_reset stop_reset vbn_start vbn_stop vbp_reset"
+            " vdd vss vernier_column"]
 
 
 def line_ends():
     last = COLUMNS
     lines = [
         "* LINE ENDS",
-        f"xstartend s{last} start_end vbn_start vbp_reset vdd vss delay_stage",
-        f"xstopend p{last} stop_end vbn_stop vbp_reset vdd vss delay_stage",
+        f"xstartend s{last} start_end start_reset vbn_start vbp_reset vdd vss delay_stage",
+        f"xstopend p{last} stop_end stop_reset vbn_stop vbp_reset vdd vss delay_stage",
         "cstartend start_end vss 1f",
         "cstopend stop_end vss 1f",
         "",
@@ -81,7 +97,14 @@ def netlist(command):
         "",
         *column_subcircuit(),
         "",
+        *reset_driver_subcircuit(),
+        "",
         f".subckt vernier_array start_in stop_in vbn_start vbn_stop vbp_reset {outputs} done vdd vss",
+        "",
+        "* LINE RESETS",
+        "* identical drivers, so each line's first stage waits equally for its reset to lift",
+        "xstartreset start_in start_reset vdd vss line_reset_driver",
+        "xstopreset stop_in stop_reset vdd vss line_reset_driver",
         "",
         "* COLUMNS",
     ]

@@ -1,12 +1,17 @@
-.subckt delay_stage in out vbn vbp vdd vss
+.subckt delay_stage in out rst vbn vbp vdd vss
 
-* STARVED INVERTER
-* The starving PMOS sits at vdd so that its source node never shares charge with x on the measured edge.
-xmpstarve a vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; fast reset
-xmpswitch x in a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small drain on x
+* PRECHARGE
+* rst is the line's own input, buffered, so every stage of a line is reset at once in one gate delay.
+* A reset that ripples stage by stage through the high-skewed restoring inverters took 430 ps a stage.
+xmpstarve a vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 126 stages reset together draw a bounded current
+xmpswitch x rst a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small drain on x
+
+* STARVED PULL-DOWN
 * starving NMOS sits on x so that node b never shares charge with x
 xmnstarve x vbn b vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnswitch b in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; empties b quickly
+xmnswitch b in c vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; empties b quickly
+* on through the whole conversion; cuts the pull-down while the line is reset and in is still high
+xmnenable c rst vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; its gate is most of the reset net
 
 * FULL-SWING HELPERS
 xmnhelp x out b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -20,5 +25,6 @@ xmnrestore out x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 cx x vss 0.5f
 ca a vdd 0.2f
 cb b vss 0.2f
+cc c vss 0.2f
 
 .ends delay_stage

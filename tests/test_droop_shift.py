@@ -1,21 +1,11 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-SCRIPT = Path(__file__).parents[1] / "scripts" / "droop_shift.py"
-CASES = Path(__file__).parent / "cases"
+from helpers import CASES, figures
+from helpers import run as run_script
 
 
 def run(log):
-    return subprocess.run([sys.executable, SCRIPT, log], capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    return {name: float(value) for name, value in pairs}
+    return run_script("droop_shift.py", log)
 
 
 # the largest shift is negative and comes last in one case, positive and first in the other

@@ -1,21 +1,11 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
-SCRIPT = Path(__file__).parents[1] / "scripts" / "transfer_codes.py"
-CASES = Path(__file__).parent / "cases"
+from helpers import CASES, figures
+from helpers import run as run_script
 
 
 def run(log):
-    return subprocess.run([sys.executable, SCRIPT, log], capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    return {name: float(value) for name, value in pairs}
+    return run_script("transfer_codes.py", log)
 
 
 def test_clean_transfer():
