@@ -140,13 +140,20 @@ Power over the limit
   20 uA to 10 uA. The line currents rose by about 7 % to keep the LSB.
 
 Stage figures
-  The stage bench, on the real bias at trim code 4 with the three slices on one bias, printed:
+  The stage bench (``make stage``), on the real bias at trim code 4 with the three slices on one
+  bias, printed:
 
   ============== ======= ======= ======== =====================
   corner         t1 (ps) t2 (ps) LSB (ps) supply sensitivity S
   ============== ======= ======= ======== =====================
+  ss_n20C_1v71   149.2   122.2   27.0      0.76
   tt_027C_1v80   126.6   102.3   24.4      0.75
+  ff_105C_1v89   109.5    89.2   20.3      0.85
   ============== ======= ======= ======== =====================
+
+  These runs came before part of the vbn decoupling moved to vdd (below). That capacitor carries
+  no current at DC, and the stage bench holds its bias at a fixed supply, so they were not
+  repeated.
 
   The stop line needs 63 x 102 ps = 6.4 ns at tt_027C_1v80 and more at ss_n20C_1v71, which with
   the first stage's wait for its reset and a full-scale interval puts done close to the 10 ns
@@ -180,14 +187,44 @@ Edge conditioner
 Delay over budget
   The first sizing gave 99 ps at typical (about 25 ps a stage). Every device was sized for both
   edges, so each stage drove a large input. Each stage is now sized for the edge that makes
-  out rise, and the devices that only switch for the reset edge stay at 1 to 1.5 um. The
-  conditioner bench then printed 66.1 ps and a 17.6 ps edge at tt_027C_1v80, with 3.9 ps of
-  margin. A falling delay of 0.32 ns is only seen by the line reset.
+  out rise, and the devices that only switch for the reset edge stay at 1 to 1.5 um. A falling
+  delay of 0.32 ns is only seen by the line reset. Into the first two real columns on their
+  bias, with the line's reset driver as part of its load, the conditioner bench printed:
+
+  ============== ========== =========
+  corner         delay (ps) edge (ps)
+  ============== ========== =========
+  ss_n20C_1v71   85.9       27.8
+  tt_027C_1v80   69.5       23.1
+  ff_105C_1v89   60.3       21.7
+  ============== ========== =========
+
+  The plan's budget at typical is 70 ps and 40 ps.
 
 Supply sensitivity of the conditioner
   With the supply at 1.71 V and the input still at 1.8 V, the conditioner delay grows by
   4.9 ps at typical, about 0.2 LSB. This is the plan's allowance for a droop between the
   start and stop edges, used up in full.
+
+Run time
+--------
+
+The whole macro holds about 2,300 MOSFETs with the capture loads. One whole-macro conversion at
+ss_n20C_1v71 (a 42 ns transient with the disarmed period and one conversion, 20 ps step limit),
+run directly in ngspice outside signoff, took 365 s of wall time. About half of that is setup
+and the operating point, which needs gmin stepping because of the arbiters' keepers. With six
+runs sharing the machine, signoff sim took 1,460 s (tt_027C_1v80), 1,485 s (ss_n20C_1v71) and
+1,893 s (ff_105C_1v89) for the transfer bench, 522-727 s for the droop bench and about 5 minutes
+for the startup bench with the array as its load. The bench time limits (80, 60 and 10 minutes)
+come from these runs. The whole CI run (``bash .ci/run`` in a clean clone, eight cores) took
+33 minutes of wall time and 125 CPU minutes, against the plan's 17-28 minutes.
+
+Step limit
+  With a 5 ps step limit the first transfer run passed 30 minutes at tt_027C_1v80 and was cut
+  off by its time limit. One-conversion runs of the first cut (before the line-wide reset) at
+  tt_027C_1v80 gave t1 = 125.7 ps, t2 = 100.9 ps and code 33 at a 5 ps limit, t1 = 126.8 ps,
+  t2 = 102.2 ps and code 33 at 20 ps, and t1 = 128.1 ps, t2 = 105.9 ps and code 34 at 50 ps. The
+  LSB moved by 0.1 ps between 5 and 20 ps, so the transfer and droop benches use 20 ps.
 
 Bench mechanics
 ---------------
@@ -200,3 +237,14 @@ Measure names in loops
   A failed ``meas`` keeps the value of an earlier one of the same name. Every measure in a
   loop therefore gets its own name from one combined index (``qv$&index``), so a failure
   leaves an undefined vector and voids the run.
+
+Records garbled by measure output
+  The first transfer deck printed each q bit with ``echo -n`` right after its ``meas``, and
+  ngspice wrote each measure's result line between the bits. All 63 q values are now measured
+  first and the record is printed afterwards.
+
+Interval beyond full scale timed out done
+  At ss_n20C_1v71 done rises about 10.7 ns after launch for the 2.6 ns interval, so a ``meas``
+  window that closed at the falling edge failed and voided the whole run. done is now timed up
+  to 19 ns after launch, and done_ns reports the worst conversion, the one beyond full scale
+  included.
