@@ -2,6 +2,7 @@ Edge conditioner delay, edge and idle level
 
 .include spice/vernier_array.spice
 .include benches/typical_trim.spice
+.include benches/column_slice.spice
 
 * SUPPLY AND INPUTS
 vsupply vdd 0 {vdd}
@@ -16,14 +17,7 @@ xdut in arm out vdd 0 edge_conditioner
 cwire out 0 3f   $ route to the first column, estimated
 
 * FIRST TWO COLUMNS ON THEIR BIAS
-xbias iref vdd 0 gm_bias
-xmirror iref trim0 trim1 trim2 vbn_start vbn_stop vbp_reset vdd 0 starve_mirror
-vtrim0 trim0_source 0 {trim_bit0*vdd}
-rtrim0 trim0_source trim0 1k
-vtrim1 trim1_source 0 {trim_bit1*vdd}
-rtrim1 trim1_source trim1 1k
-vtrim2 trim2_source 0 {trim_bit2*vdd}
-rtrim2 trim2_source trim2 1k
+xbias vbn_start vbn_stop vbp_reset vdd 0 bias_chain
 rstop_idle stop_idle 0 50
 xstartreset out start_reset vdd 0 line_reset_driver
 xstopreset stop_idle stop_reset vdd 0 line_reset_driver

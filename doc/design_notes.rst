@@ -129,7 +129,8 @@ Droop shift over 2 LSB
   ones), so a fast droop lowers vbn by about 15 mV and the starving currents by about 4 %. That
   lengthens the start line's starved delay more than the stop line's and cancels most of the
   loss. The diodes still set vbn at DC, so slow supply changes see the bias as before. The droop
-  bench then printed 1.03 LSB at tt_027C_1v80 and 1.17 LSB at ff_105C_1v89.
+  bench then printed 1.03 LSB at tt_027C_1v80, 1.01 LSB at ss_n20C_1v71 and 1.17 LSB at
+  ff_105C_1v89.
 
 Power over the limit
   With the line-wide reset, a two-conversion transfer run at tt_027C_1v80 printed 1.63 mW against
