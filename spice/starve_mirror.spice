@@ -63,16 +63,7 @@ xmnstop vbn_stop vbn_stop vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 a
 xmpreset vbp_reset vbp_reset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DECOUPLING
-* About 20 pF on each line. Each stage takes about 4 fC from its line as its starving device turns on,
-* and the 63 stages of a line do so within one conversion, so the line may sink by about 12 mV.
-xcstart vss vbn_start vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20
-xcstop vss vbn_stop vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20
-* About a sixth of each line's capacitance goes to vdd. A fast droop then lowers vbn by about 15 mV
-* and the starving currents by about 4 %, which lengthens the start line more than the stop line and
-* cancels the LSB's loss to the smaller swing. The diodes hold vbn at DC.
-xcstartvdd vdd vbn_start vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
-xcstopvdd vdd vbn_stop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
-xcreset vdd vbp_reset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
+* The vbn and vbp_reset lines are decoupled in the array, beside their rails (line_decoupling).
 xcpgate vdd pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .ends starve_mirror
