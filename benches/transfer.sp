@@ -4,6 +4,8 @@ Selkie-Vernier transfer: eight conversions at 50 MHz
 .include benches/capture_loads.spice
 .include benches/typical_trim.spice
 
+.option klu
+
 * TIMING
 * Period 0 is disarmed and shows that both lines stay low; periods 1 to 8 convert.
 .param period = 20n
@@ -100,24 +102,25 @@ let power_mw = supply_avg*1e3
 echo "supply_mw = $&power_mw"
 
 * CODES, DONE AND TAPS
-* q is read just before the falling launch edge, where the control logic captures it
-let done_worst = 0
+* q is read just before the next launch edge, where the control logic captures it. done toggles once
+* the stop edge has passed every arbiter, and the stop line is released when its input falls.
 let n = 1
 while n <= 8
   let launch = launch0 + n*period
-  let capture = launch + 9.9e-9
+  let capture = launch + 19.9e-9
   let window_end = launch + 10e-9
+  let period_end = launch + 20e-9
   let edge_from = launch - 1e-9
   meas tran start_at$&n when v(start)=$&vhalf rise=1 from=$&edge_from to=$&window_end
   meas tran stop_at$&n when v(stop)=$&vhalf rise=1 from=$&edge_from to=$&window_end
-  * done may come after the falling edge for an interval beyond full scale; it is still timed
-  let done_end = launch + 19e-9
-  meas tran done_at$&n when v(done)=$&vhalf rise=1 from=$&launch to=$&done_end
-  let done_delay = done_at$&n - start_at$&n
-  if done_delay > done_worst
-    let done_worst = done_delay
-  end
+  meas tran done_at$&n when v(done)=$&vhalf cross=1 from=$&launch to=$&period_end
+  meas tran last_at$&n when v(xdut.xarray.p63)=$&vhalf rise=1 from=$&launch to=$&period_end
+  meas tran release_at$&n when v(xdut.stop_line)=$&vhalf fall=1 from=$&launch to=$&period_end
   let interval_ps = floor((stop_at$&n - start_at$&n)*1e12 + 0.5)
+  let done_ps = (done_at$&n - start_at$&n)*1e12
+  let capture_ps = (capture - start_at$&n)*1e12
+  let last_ps = (last_at$&n - start_at$&n)*1e12
+  let release_ps = (release_at$&n - start_at$&n)*1e12
   let k = 1
   while k <= 63
     let index = n*100 + k
@@ -136,10 +139,10 @@ while n <= 8
     let k = k + 1
   end
   echo
+  echo "completion c$&n $&done_ps $&capture_ps"
+  echo "release c$&n $&last_ps $&release_ps"
   let n = n + 1
 end
-let done_ns = done_worst*1e9
-echo "done_ns = $&done_ns"
 
 * tap crossings of conversion 4 give the stage delays
 let launch = launch0 + 4*period

@@ -28,6 +28,8 @@ class Conversion:
 class Label:
     conversion: Conversion | None = None
     taps: dict = field(default_factory=dict)  # stage -> (start_ps, stop_ps)
+    completion: tuple | None = None  # (done_ps, capture_ps) after the launch edge
+    release: tuple | None = None  # (last_stop_tap_ps, stop_release_ps) after the launch edge
 
     def complete_taps(self, name):
         missing = [stage for stage in range(STAGES + 1) if stage not in self.taps]
@@ -64,6 +66,13 @@ def parse_taps(words, where):
     return label, int(stage), number(start, where), number(stop, where)
 
 
+def parse_times(words, where):
+    if len(words) != 4:
+        raise RecordError(f"{where}: a {words[0]} record has 4 fields, found {len(words)}")
+    _, label, first, second = words
+    return label, (number(first, where), number(second, where))
+
+
 def read_records(path):
     """Return the log's labels, in order of first appearance."""
     try:
@@ -75,7 +84,7 @@ def read_records(path):
     labels = {}
     for line_number, line in enumerate(lines, 1):
         words = line.split()
-        if not words or words[0] not in ("conversion", "taps"):
+        if not words or words[0] not in ("conversion", "taps", "completion", "release"):
             continue
         where = f"{path}:{line_number}"
 
@@ -85,6 +94,12 @@ def read_records(path):
             if entry.conversion is not None:
                 raise RecordError(f"{where}: a second conversion for label {conversion.label}")
             entry.conversion = conversion
+        elif words[0] in ("completion", "release"):
+            label, times = parse_times(words, where)
+            entry = labels.setdefault(label, Label())
+            if getattr(entry, words[0]) is not None:
+                raise RecordError(f"{where}: a second {words[0]} record for label {label}")
+            setattr(entry, words[0], times)
         else:
             label, stage, start, stop = parse_taps(words, where)
             entry = labels.setdefault(label, Label())
@@ -93,7 +108,7 @@ def read_records(path):
             entry.taps[stage] = (start, stop)
 
     if not labels:
-        raise RecordError(f"{path}: no conversion or taps records")
+        raise RecordError(f"{path}: no conversion, taps, completion or release records")
     return labels
 
 

@@ -1,5 +1,6 @@
 import sys
 
+from tap_linearity import tap_figures
 from tdc_records import STAGES, RecordError, run
 
 
@@ -41,14 +42,26 @@ def failures(conversions):
     return line, kinds
 
 
-def line_delays(labels):
+def first_taps(labels):
     for name, entry in labels.items():
         if entry.taps:
-            taps = entry.complete_taps(name)
-            start_delay = (taps[STAGES][0] - taps[0][0]) / STAGES
-            stop_delay = (taps[STAGES][1] - taps[0][1]) / STAGES
-            return start_delay, stop_delay
+            return entry.complete_taps(name)
     raise RecordError("no taps records")
+
+
+def window(labels, conversions):
+    """Worst done margin, stop-line margin, longest interval done before the capture, latest done (ps)."""
+    rows = []
+    for conversion in conversions:
+        entry = labels[conversion.label]
+        for kind in ("completion", "release"):
+            if getattr(entry, kind) is None:
+                raise RecordError(f"label {conversion.label}: no {kind} record")
+        done, capture = entry.completion
+        last_tap, release = entry.release
+        rows.append((capture - done, release - last_tap, capture - (done - conversion.interval_ps), done))
+    done_margin, line_margin, longest, latest = zip(*rows)
+    return min(done_margin), min(line_margin), min(longest), max(latest)
 
 
 def figures(labels):
@@ -60,8 +73,9 @@ def figures(labels):
     at_zero = [c for c in conversions if c.interval_ps == 0]
     if len(at_zero) != 1:
         raise RecordError(f"{len(at_zero)} conversions at interval 0, expected exactly one")
-    start_delay, stop_delay = line_delays(labels)
-    lsb = start_delay - stop_delay
+    taps = tap_figures(first_taps(labels))
+    lsb = taps["lsb_ps"]
+    done_margin, line_margin, longest, latest_done = window(labels, conversions)
 
     line, kinds = failures(conversions)
     lines = []
@@ -76,9 +90,15 @@ def figures(labels):
         f"code_errors = {errors}",
         f"offset_code = {at_zero[0].code}",
         f"lsb_ps = {lsb:.4g}",
-        f"t1_ps = {start_delay:.4g}",
-        f"t2_ps = {stop_delay:.4g}",
-        f"range_ns = {STAGES * lsb / 1000:.4g}",
+        f"t1_ps = {taps['t1_ps']:.4g}",
+        f"t2_ps = {taps['t2_ps']:.4g}",
+        f"inl_taps_lsb = {taps['inl_taps_lsb']:.4g}",
+        f"dnl_taps_lsb = {taps['dnl_taps_lsb']:.4g}",
+        f"done_ns = {latest_done / 1000:.4g}",
+        f"done_margin_ns = {done_margin / 1000:.4g}",
+        f"line_margin_ns = {line_margin / 1000:.4g}",
+        f"window_ns = {longest / 1000:.4g}",
+        f"range_ns = {min(STAGES * lsb, longest) / 1000:.4g}",
     ]
     return lines
 

@@ -18,15 +18,31 @@ def taps(label, start0, t1, stop0, t2):
 def write(name, lines):
     (CASES / name).write_text('\n'.join([MARK] + [l for l in lines if l != MARK]) + '\n')
 
+def window(label, interval, stop_line, capture, last, release):
+    """completion and release records: done comes stop_line after the stop edge, the last tap `last` after it."""
+    return [f"completion {label} {interval + stop_line:.1f} {capture:.1f}",
+            f"release {label} {interval + last:.1f} {interval + release:.1f}"]
+
 # transfer: start line 80 ps, stop line 56 ps, LSB 24 ps
+# worst done margin at c8 (10.3 ns), worst window at c3 (10.9 ns), worst line margin at c2 (1.6 ns)
 clean = [(-100, 0), (0, 2), (200, 10), (400, 19), (600, 27), (800, 35), (1000, 44), (1600, 63)]
 lines = CHATTER_HEAD[:]
 for i, (interval, code) in enumerate(clean, 1):
     lines.append(f"conversion c{i} {interval} {bits(code)}")
+    lines += window(f"c{i}", interval, 9000 if i == 3 else 8000, 19900, 7900, 9500 if i == 2 else 10050)
     if i == 1:
         lines += taps('c1', 1000.0, 80.0, 1000.0, 56.0)
 lines += CHATTER_TAIL
 write('transfer_clean.log', lines)
+
+# capture at the falling edge: the 1600 ps done is 200 ps late and the window is 1.4 ns, under 63 LSB;
+# worst line margin last (c8, 0.9 ns)
+lines = []
+for i, (interval, code) in enumerate(clean, 1):
+    lines.append(f"conversion c{i} {interval} {bits(code)}")
+    lines += window(f"c{i}", interval, 8500, 9900, 8400, 9300 if i == 8 else 10050)
+lines += taps('c5', 1000.0, 80.0, 1000.0, 56.0)
+write('transfer_late.log', lines)
 
 faulty = [(-100, 0, None), (0, 2, None), (200, 10, None), (400, 21, 15), (600, 28, None), (610, 27, None),
           (800, 36, None), (1000, 42, None), (1600, 63, None)]
@@ -36,12 +52,29 @@ lines += taps('c6', 1000.0, 80.0, 1000.0, 56.0)
 for i in order:
     interval, code, hole = faulty[i]
     lines.append(f"conversion c{i + 1} {interval} {bits(code, hole)}")
+    lines += window(f"c{i + 1}", interval, 8000, 19900, 7900, 10050)
 lines += taps('c2', 1000.0, 70.0, 1000.0, 56.0)
 write('transfer_faulty.log', lines)
 
 lines = [f"conversion c1 -100 {bits(0)}", f"conversion c2 0 {bits(0)}", f"conversion c3 1600 {bits(63)}"]
 lines += taps('c2', 1000.0, 80.0, 1000.0, 56.0)
+for i, interval in enumerate((-100, 0, 1600), 1):
+    lines += window(f"c{i}", interval, 8000, 19900, 7900, 10050)
 write('transfer_no_line.log', lines)
+
+# array: columns 1-21 gain 27 ps and columns 22-63 gain 22.5 ps, so the mean LSB is 24 ps and the
+# skew at column 21 lies 63 ps (2.625 LSB) above the endpoint line; DNL is 0.125 LSB
+def bowed_taps(label):
+    stop = 1000.0
+    records = [f"taps {label} 0 1000.00 1000.00"]
+    for k in range(1, 64):
+        stop += 53.0 if k <= 21 else 57.5
+        records.append(f"taps {label} {k} {1000.0 + 80.0 * k:.2f} {stop:.2f}")
+    return records
+
+write('array_bowed.log', CHATTER_HEAD + [f"conversion c1 800 {bits(33)}"] + bowed_taps('c1') + CHATTER_TAIL)
+write('array_two_labels.log', [f"conversion c1 800 {bits(33)}"] + bowed_taps('c1') + bowed_taps('c2'))
+write('array_no_conversion.log', bowed_taps('c1'))
 
 # droop: quiet skew 800 - 24 k, setup 20 ps, quiet position 32.5
 def droop(name, shifts):
@@ -63,6 +96,9 @@ droop('droop_largest_first.log', [('before', 1.6), ('between', -0.4)])
 clean_lines = (CASES / 'transfer_clean.log').read_text().splitlines()
 write('transfer_no_zero.log', [l for l in clean_lines if not l.startswith('conversion c2 ')])
 write('transfer_no_taps.log', [l for l in clean_lines if not l.startswith('taps ')])
+write('transfer_no_done.log', [l for l in clean_lines if not l.startswith('completion c5 ')])
+write('transfer_no_release.log', [l for l in clean_lines if not l.startswith('release c7 ')])
+write('garbled_done.log', [f"conversion c1 0 {bits(2)}", "completion c1 8000.0"])
 write('garbled_bits.log', [f"conversion c1 0 {bits(2)[:-1]}", f"conversion c2 200 {bits(10)}"])
 write('garbled_fields.log', [f"conversion c1 0 {bits(2)}", "taps c1 5 1400.00"])
 write('garbled_number.log', [f"conversion c1 0 {bits(2)}", "taps c1 5 1400.00 1.28e-9s"])

@@ -61,3 +61,38 @@ def test_bad_input_fails(case, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert " = " not in result.stdout
+
+
+def test_window_figures_pick_the_worst_conversion():
+    found = figures(run(CASES / "transfer_clean.log"))
+    assert found["done_margin_ns"] == pytest.approx(10.3)
+    assert found["line_margin_ns"] == pytest.approx(1.6)
+    assert found["window_ns"] == pytest.approx(10.9)
+    assert found["done_ns"] == pytest.approx(9.6)
+    assert found["range_ns"] == pytest.approx(1.512)
+
+
+def test_late_done_is_negative_and_bounds_the_range():
+    found = figures(run(CASES / "transfer_late.log"))
+    assert found["done_margin_ns"] == pytest.approx(-0.2)
+    assert found["line_margin_ns"] == pytest.approx(0.9)
+    assert found["window_ns"] == pytest.approx(1.4)
+    assert found["range_ns"] == pytest.approx(1.4)
+
+
+def test_straight_taps_have_no_tap_inl():
+    found = figures(run(CASES / "transfer_clean.log"))
+    assert found["inl_taps_lsb"] == pytest.approx(0, abs=1e-9)
+    assert found["dnl_taps_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("transfer_no_done.log", "no completion record"),
+    ("transfer_no_release.log", "no release record"),
+    ("garbled_done.log", "4 fields"),
+])
+def test_missing_window_record_fails(case, message):
+    result = run(CASES / case)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout

@@ -1,0 +1,62 @@
+import pytest
+
+from helpers import CASES, figures
+from helpers import run as run_script
+
+
+def run(log):
+    return run_script("array_taps.py", log)
+
+
+def test_bowed_array():
+    found = figures(run(CASES / "array_bowed.log"))
+    assert found["lsb_ps"] == pytest.approx(24.0)
+    assert found["t1_ps"] == pytest.approx(80.0)
+    assert found["t2_ps"] == pytest.approx(56.0)
+    assert found["inl_taps_lsb"] == pytest.approx(2.625)
+    assert found["dnl_taps_lsb"] == pytest.approx(0.125)
+    assert found["column_lsb_min_ps"] == pytest.approx(22.5)
+    assert found["column_lsb_max_ps"] == pytest.approx(27.0)
+    assert found["code"] == 33
+
+
+def test_swapped_lines_give_negative_lsb(tmp_path):
+    swapped = []
+    for line in (CASES / "array_bowed.log").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == "taps":
+            words[3], words[4] = words[4], words[3]
+        swapped.append(" ".join(words))
+    log = tmp_path / "swapped.log"
+    log.write_text("\n".join(swapped) + "\n")
+    found = figures(run(log))
+    assert found["lsb_ps"] == pytest.approx(-24.0)
+    assert found["inl_taps_lsb"] == pytest.approx(2.625)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.log", "cannot read"),
+    ("array_two_labels.log", "2 labels with taps"),
+    ("array_no_conversion.log", "no conversion for label c1"),
+    ("transfer_no_taps.log", "0 labels with taps"),
+    ("garbled_number.log", "not a number"),
+])
+def test_bad_input_fails(case, message):
+    result = run(CASES / case)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_equal_lines_fail(tmp_path):
+    equal = []
+    for line in (CASES / "array_bowed.log").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == "taps":
+            words[4] = words[3]
+        equal.append(" ".join(words))
+    log = tmp_path / "equal.log"
+    log.write_text("\n".join(equal) + "\n")
+    result = run(log)
+    assert result.returncode != 0
+    assert "LSB is zero" in result.stderr
