@@ -4,6 +4,8 @@ Selkie-Vernier droop: mid-scale code under a 90 mV supply droop
 .include benches/capture_loads.spice
 .include benches/typical_trim.spice
 
+.option klu
+
 * TIMING
 * Period 0 converts quietly; periods 1 to 3 see the droop edge before the start edge, between the
 * edges and at catch-up. The first run aims the interval at mid-scale and sets the edge times.
@@ -21,7 +23,7 @@ Selkie-Vernier droop: mid-scale code under a 90 mV supply droop
 .param droop3 = {launch0 + 3*period + catchup - droop_edge/2}
 
 * SUPPLY
-* each droop is held through the capture and released before the next launch
+* each droop is held until both lines are reset and released before the next launch
 vsupply vdd_source 0 pwl(0 {vtop}
 + {droop1} {vtop} {droop1+droop_edge} {vtop-droop_depth}
 + {launch0+1*period+half+0.5n} {vtop-droop_depth} {launch0+1*period+half+1.5n} {vtop}
@@ -68,7 +70,7 @@ end
 
 * AIMING RUN
 * one quiet conversion at the default interval gives each tap's skew
-tran 20p 14n
+tran 20p 22n
 let vhalf = v(vdd_source)[0]/2
 let launch = 2e-9
 let edge_from = 1e-9
@@ -79,7 +81,7 @@ let aim_interval = aim_stop - aim_start
 let code = 0
 let k = 1
 while k <= 63
-  meas tran aim_q$&k find v(q$&k) at=11.9e-9
+  meas tran aim_q$&k find v(q$&k) at=21.9e-9
   if aim_q$&k > vhalf
     let code = code + 1
   end
@@ -111,7 +113,7 @@ echo "aim_code $&code interval_mid_ps $&interval_mid_ps"
 alterparam interval = $&interval_mid
 alterparam catchup = $&catchup_mid
 reset
-tran 20p 72n
+tran 20p 82n
 
 let vhalf = v(vdd_source)[0]/2
 let n = 0
@@ -129,7 +131,7 @@ while n <= 3
     set label = catchup
   end
   let launch = 2e-9 + n*20e-9
-  let capture = launch + 9.9e-9
+  let capture = launch + 19.9e-9
   let window_end = launch + 10e-9
   let edge_from = launch - 1e-9
   meas tran start_at$&n when v(start)=$&vhalf rise=1 from=$&edge_from to=$&window_end

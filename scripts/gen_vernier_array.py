@@ -58,6 +58,13 @@ def reset_driver_subcircuit():
         "cline_b line_b vss 1f",
         f"creset reset vss {RESET_WIRE}",
         ".ends line_reset_driver",
+        "",
+        "* HOLD INPUT LOAD",
+        "* The stop input also drives the start driver's hold gates, so the start input carries the same.",
+        ".subckt reset_hold_load line vdd vss",
+        mos("xmpload", "vdd", "line", "vdd", "vdd", "pfet_01v8", 8, 0.15),
+        mos("xmnload", "vss", "line", "vss", "vss", "nfet_01v8", 2, 0.15),
+        ".ends reset_hold_load",
     ]
 
 
@@ -116,6 +123,7 @@ def netlist(command):
         "* every start tap set however long the interval.",
         "xstartreset start_in stop_in start_reset vdd vss line_reset_driver",
         "xstopreset stop_in vss stop_reset vdd vss line_reset_driver",
+        "xholdload start_in vdd vss reset_hold_load",
         "",
         "* BIAS DECOUPLING",
         "xdecoupling vbn_start vbn_stop vbp_reset vdd vss line_decoupling",
