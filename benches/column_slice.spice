@@ -2,6 +2,7 @@
 .subckt bias_chain vbn_start vbn_stop vbp_reset supply vss
 xbias iref supply vss gm_bias
 xmirror iref trim0 trim1 trim2 vbn_start vbn_stop vbp_reset supply vss starve_mirror
+xdecoupling vbn_start vbn_stop vbp_reset supply vss line_decoupling
 etrim0 trim0_source vss supply vss {trim_bit0}
 rtrim0 trim0_source trim0 1k
 etrim1 trim1_source vss supply vss {trim_bit1}
@@ -20,8 +21,9 @@ rstart start_source start_drive 300
 vstop stop_source vss pulse(0 {level} 0.5n 50p 50p 4.95n 10n)
 rstop stop_source stop_drive 300
 
-xstartreset start_drive start_reset supply vss line_reset_driver
-xstopreset stop_drive stop_reset supply vss line_reset_driver
+xstartreset start_drive stop_drive start_reset supply vss line_reset_driver
+xstopreset stop_drive vss stop_reset supply vss line_reset_driver
+xholdload start_drive supply vss reset_hold_load
 * the reset gates of the array's other 59 stages of each line
 creststart start_reset vss 0.33p
 creststop stop_reset vss 0.33p

@@ -19,8 +19,9 @@ cwire out 0 3f   $ route to the first column, estimated
 * FIRST TWO COLUMNS ON THEIR BIAS
 xbias vbn_start vbn_stop vbp_reset vdd 0 bias_chain
 rstop_idle stop_idle 0 50
-xstartreset out start_reset vdd 0 line_reset_driver
-xstopreset stop_idle stop_reset vdd 0 line_reset_driver
+xstartreset out stop_idle start_reset vdd 0 line_reset_driver
+xstopreset stop_idle 0 stop_reset vdd 0 line_reset_driver
+xholdload out vdd 0 reset_hold_load
 creststart start_reset 0 0.33p
 creststop stop_reset 0 0.33p
 xcolumn1 out stop_idle s1 p1 q1 start_reset stop_reset vbn_start vbn_stop vbp_reset vdd 0 vernier_column

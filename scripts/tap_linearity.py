@@ -7,19 +7,22 @@ def column_lsbs(taps):
 
 
 def tap_figures(taps):
-    """Stage delays, LSB and the tap-crossing INL and DNL against the endpoint line."""
+    """Stage delays, LSB, and the INL and DNL of the tap crossings against their endpoint line."""
     columns = column_lsbs(taps)
     lsb = sum(columns) / STAGES
-    if lsb == 0:
-        raise RecordError("the two lines have equal delays, so the LSB is zero")
 
-    # the stop edge catches the start edge at column k once the interval equals the skew gained so far
-    gained = 0.0
-    inl = 0.0
-    for k, column in enumerate(columns, 1):
-        gained += column
-        inl = max(inl, abs((gained - k * lsb) / lsb))
-    dnl = max(abs(column / lsb - 1) for column in columns)
+    # Code k begins where the interval equals the skew gained up to arbiter k. The endpoint line runs
+    # through the first and last of those 63 transitions; column 1 holds only their common offset.
+    gained = []
+    total = 0.0
+    for column in columns:
+        total += column
+        gained.append(total)
+    step = (gained[-1] - gained[0]) / (STAGES - 1)
+    if step == 0:
+        raise RecordError("the two lines have equal delays, so the LSB is zero")
+    inl = max(abs((skew - gained[0] - index * step) / step) for index, skew in enumerate(gained))
+    dnl = max(abs(column / step - 1) for column in columns[1:])
 
     return {
         "t1_ps": (taps[STAGES][0] - taps[0][0]) / STAGES,

@@ -62,8 +62,8 @@ for i, interval in enumerate((-100, 0, 1600), 1):
     lines += window(f"c{i}", interval, 8000, 19900, 7900, 10050)
 write('transfer_no_line.log', lines)
 
-# array: columns 1-21 gain 27 ps and columns 22-63 gain 22.5 ps, so the mean LSB is 24 ps and the
-# skew at column 21 lies 63 ps (2.625 LSB) above the endpoint line; DNL is 0.125 LSB
+# array: columns 1-21 gain 27 ps and columns 22-63 gain 22.5 ps, so the mean LSB is 24 ps, the
+# transitions step by 1485 / 62 ps from column 1 to column 63, and column 21 lies 2.55 LSB above that line
 def bowed_taps(label):
     stop = 1000.0
     records = [f"taps {label} 0 1000.00 1000.00"]
@@ -105,3 +105,32 @@ write('garbled_number.log', [f"conversion c1 0 {bits(2)}", "taps c1 5 1400.00 1.
 last = (CASES / 'droop_largest_last.log').read_text().splitlines()
 write('droop_no_quiet.log', [l for l in last if ' quiet ' not in l])
 write('droop_only_quiet.log', [l for l in last if not l.split() or l.split()[0] not in ('conversion', 'taps') or l.split()[1] == 'quiet'])
+
+# mismatch: three samples of one corner. Sample s adds u to every start stage and v to every stop stage,
+# and d[k] to the start stage of column k (each d sums to zero, so t1 = 80 + u and t2 = 56 + v).
+# u = +2, -1, -1 and v = +0.5, +0.25, -0.75, so the line LSBs are 25.5, 22.75 and 23.75 ps.
+# Sample 1 bows by 4 ps over columns 5-12, sample 3 steps by 3 ps at column 40, sample 2 is straight.
+# The mirrored set moves each pattern to column 64 - k, which puts the worst column at 24.
+SAMPLES = [(2.0, 0.5, {5: 1, 6: 1, 7: 1, 8: 1, 9: -1, 10: -1, 11: -1, 12: -1}, 34),
+           (-1.0, 0.25, {}, 32),
+           (-1.0, -0.75, {40: 3, 41: -1, 42: -2}, 33)]
+
+def sample_taps(u, v, d):
+    start = stop = 1000.0
+    records = ["taps c1 0 1000.00 1000.00"]
+    for k in range(1, 64):
+        start += 80.0 + u + d.get(k, 0)
+        stop += 56.0 + v
+        records.append(f"taps c1 {k} {start:.2f} {stop:.2f}")
+    return records
+
+for name, mirror in (('late', False), ('early', True)):
+    for index, (u, v, d, code) in enumerate(SAMPLES, 1):
+        shifted = {64 - k: step for k, step in d.items()} if mirror else d
+        lines = ["Circuit: * run at tt, 1.8 v, 27 c", "supply_mw = 1.21", f"conversion c1 800 {bits(code)}"]
+        write(f'mismatch_{name}_{index}.log', lines + sample_taps(u, v, shifted))
+
+lines = sample_taps(-1.0, -0.75, {40: 3, 41: -1, 42: -2})
+write('mismatch_garbled.log', [f"conversion c1 800 {bits(33)}"] + lines[:30] + [lines[30].rsplit(' ', 1)[0] + ' 3.2.1'] + lines[31:])
+write('mismatch_no_stage.log', [f"conversion c1 800 {bits(33)}"] + lines[:37] + lines[38:])
+write('mismatch_no_conversion.log', lines)

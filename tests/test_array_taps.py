@@ -8,13 +8,19 @@ def run(log):
     return run_script("array_taps.py", log)
 
 
+# transitions from column 1 (27 ps) to column 63 (1512 ps) step by 1485 / 62 ps; column 21 sits at 567 ps
+STEP = 1485 / 62
+INL = (540 - 20 * STEP) / STEP
+DNL = 27 / STEP - 1
+
+
 def test_bowed_array():
     found = figures(run(CASES / "array_bowed.log"))
     assert found["lsb_ps"] == pytest.approx(24.0)
     assert found["t1_ps"] == pytest.approx(80.0)
     assert found["t2_ps"] == pytest.approx(56.0)
-    assert found["inl_taps_lsb"] == pytest.approx(2.625)
-    assert found["dnl_taps_lsb"] == pytest.approx(0.125)
+    assert found["inl_taps_lsb"] == pytest.approx(INL, rel=1e-3)
+    assert found["dnl_taps_lsb"] == pytest.approx(DNL, rel=1e-3)
     assert found["column_lsb_min_ps"] == pytest.approx(22.5)
     assert found["column_lsb_max_ps"] == pytest.approx(27.0)
     assert found["code"] == 33
@@ -31,7 +37,7 @@ def test_swapped_lines_give_negative_lsb(tmp_path):
     log.write_text("\n".join(swapped) + "\n")
     found = figures(run(log))
     assert found["lsb_ps"] == pytest.approx(-24.0)
-    assert found["inl_taps_lsb"] == pytest.approx(2.625)
+    assert found["inl_taps_lsb"] == pytest.approx(INL, rel=1e-3)
 
 
 @pytest.mark.parametrize("case, message", [
