@@ -11,11 +11,12 @@ Selkie-Vernier array: one measured conversion of the delay-line array on its own
 
 * TIMING
 * Period 0 converts once so that the lines and their bias start from a used state; period 1 is measured.
+* The interval lies beyond full scale, so the start line is held until its edge has passed every stage.
 .param period = 20n
 .param half = 10n
 .param edge = 50p
 .param launch0 = 2n
-.param interval = 800p
+.param interval = 2600p
 .param tstop = 42n
 
 * SUPPLY
@@ -75,6 +76,7 @@ let vhalf = v(vdd_source)[0]/2
 let launch = 22e-9
 let edge_from = 21e-9
 let window_end = 32e-9
+let taps_end = 41e-9
 let capture = launch + 19.9e-9
 
 * POWER OVER THE MEASURED PERIOD
@@ -86,8 +88,8 @@ echo "supply_mw = $&power_mw"
 * BIAS-LINE SAG DURING THE CONVERSION
 meas tran vbn_start_rest find v(vbn_start) at=$&launch
 meas tran vbn_stop_rest find v(vbn_stop) at=$&launch
-meas tran vbn_start_low min v(vbn_start) from=$&launch to=$&window_end
-meas tran vbn_stop_low min v(vbn_stop) from=$&launch to=$&window_end
+meas tran vbn_start_low min v(vbn_start) from=$&launch to=$&taps_end
+meas tran vbn_stop_low min v(vbn_stop) from=$&launch to=$&taps_end
 let start_sag = (vbn_start_rest - vbn_start_low)*1e3
 let stop_sag = (vbn_stop_rest - vbn_stop_low)*1e3
 echo "vbn_start_sag_mv = $&start_sag"
@@ -119,15 +121,15 @@ echo
 
 * TAP CROSSINGS
 * stage 0 is the pair of array inputs
-meas tran ts0 when v(start_line)=$&vhalf rise=1 from=$&edge_from to=$&window_end
-meas tran tp0 when v(stop_line)=$&vhalf rise=1 from=$&edge_from to=$&window_end
+meas tran ts0 when v(start_line)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
+meas tran tp0 when v(stop_line)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
 let start_ps = (ts0 - launch)*1e12
 let stop_ps = (tp0 - launch)*1e12
 echo "taps c1 0 $&start_ps $&stop_ps"
 let k = 1
 while k <= 63
-  meas tran ts$&k when v(xarray.s$&k)=$&vhalf rise=1 from=$&edge_from to=$&window_end
-  meas tran tp$&k when v(xarray.p$&k)=$&vhalf rise=1 from=$&edge_from to=$&window_end
+  meas tran ts$&k when v(xarray.s$&k)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
+  meas tran tp$&k when v(xarray.p$&k)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
   let start_ps = (ts$&k - launch)*1e12
   let stop_ps = (tp$&k - launch)*1e12
   echo "taps c1 $&k $&start_ps $&stop_ps"

@@ -75,6 +75,7 @@ let vhalf = v(vdd_source)[0]/2
 let launch = 2e-9
 let edge_from = 1e-9
 let window_end = 12e-9
+let taps_end = 21e-9
 meas tran aim_start when v(start)=$&vhalf rise=1 from=1e-9 to=$&window_end
 meas tran aim_stop when v(stop)=$&vhalf rise=1 from=1e-9 to=$&window_end
 let aim_interval = aim_stop - aim_start
@@ -88,9 +89,11 @@ while k <= 63
   let k = k + 1
 end
 let k = 1
-while k <= 63
-  meas tran aim_ts$&k when v(xdut.xarray.s$&k)=$&vhalf rise=1 from=$&edge_from to=$&window_end
-  meas tran aim_tp$&k when v(xdut.xarray.p$&k)=$&vhalf rise=1 from=$&edge_from to=$&window_end
+* A mid-scale interval releases the start line before its edge reaches the last stages, so the taps
+* are timed up to stage 56 only.
+while k <= 56
+  meas tran aim_ts$&k when v(xdut.xarray.s$&k)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
+  meas tran aim_tp$&k when v(xdut.xarray.p$&k)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
   let k = k + 1
 end
 
@@ -98,7 +101,7 @@ end
 * Outside the range it is taken as zero; the interval then lands near mid-scale and is used as it is.
 let threshold = 0
 if code > 0
-  if code < 63
+  if code < 56
     let next = code + 1
     let threshold = ((aim_tp$&code - aim_ts$&code) + (aim_tp$&next - aim_ts$&next))/2
   end
@@ -133,6 +136,7 @@ while n <= 3
   let launch = 2e-9 + n*20e-9
   let capture = launch + 19.9e-9
   let window_end = launch + 10e-9
+  let taps_end = launch + 19e-9
   let edge_from = launch - 1e-9
   meas tran start_at$&n when v(start)=$&vhalf rise=1 from=$&edge_from to=$&window_end
   meas tran stop_at$&n when v(stop)=$&vhalf rise=1 from=$&edge_from to=$&window_end
@@ -161,10 +165,10 @@ while n <= 3
   let stop_ps = (tp_line$&n - launch)*1e12
   echo "taps $label 0 $&start_ps $&stop_ps"
   let k = 1
-  while k <= 63
+  while k <= 56
     let index = n*100 + k
-    meas tran ts$&index when v(xdut.xarray.s$&k)=$&vhalf rise=1 from=$&edge_from to=$&window_end
-    meas tran tp$&index when v(xdut.xarray.p$&k)=$&vhalf rise=1 from=$&edge_from to=$&window_end
+    meas tran ts$&index when v(xdut.xarray.s$&k)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
+    meas tran tp$&index when v(xdut.xarray.p$&k)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
     let start_ps = (ts$&index - launch)*1e12
     let stop_ps = (tp$&index - launch)*1e12
     echo "taps $label $&k $&start_ps $&stop_ps"

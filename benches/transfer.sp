@@ -144,23 +144,24 @@ while n <= 8
   let n = n + 1
 end
 
-* tap crossings of conversion 4 give the stage delays
-let launch = launch0 + 4*period
+* TAP CROSSINGS
+* Conversion 8, beyond full scale, holds the start line until its edge has passed every stage.
+let launch = launch0 + 8*period
 let edge_from = launch - 1e-9
-let window_end = launch + 10e-9
+let taps_end = launch + 19e-9
 * stage 0 is the pair of line inputs
-meas tran ts0 when v(xdut.start_line)=$&vhalf rise=1 from=$&edge_from to=$&window_end
-meas tran tp0 when v(xdut.stop_line)=$&vhalf rise=1 from=$&edge_from to=$&window_end
+meas tran ts0 when v(xdut.start_line)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
+meas tran tp0 when v(xdut.stop_line)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
 let start_ps = (ts0 - launch)*1e12
 let stop_ps = (tp0 - launch)*1e12
-echo "taps c4 0 $&start_ps $&stop_ps"
+echo "taps c8 0 $&start_ps $&stop_ps"
 let k = 1
 while k <= 63
-  meas tran ts$&k when v(xdut.xarray.s$&k)=$&vhalf rise=1 from=$&edge_from to=$&window_end
-  meas tran tp$&k when v(xdut.xarray.p$&k)=$&vhalf rise=1 from=$&edge_from to=$&window_end
+  meas tran ts$&k when v(xdut.xarray.s$&k)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
+  meas tran tp$&k when v(xdut.xarray.p$&k)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
   let start_ps = (ts$&k - launch)*1e12
   let stop_ps = (tp$&k - launch)*1e12
-  echo "taps c4 $&k $&start_ps $&stop_ps"
+  echo "taps c8 $&k $&start_ps $&stop_ps"
   let k = k + 1
 end
 .endc

@@ -3,19 +3,22 @@ import sys
 from tdc_records import STAGES, RecordError, run
 
 QUIET = "quiet"
+# The deck times the taps up to this stage. A mid-scale interval releases the start line before its
+# edge reaches the last stages, so those taps may never rise.
+LAST_TAP = 56
 
 
 def skews(labels, name):
     entry = labels.get(name)
     if entry is None or entry.conversion is None:
         raise RecordError(f"no conversion for label {name}")
-    taps = entry.complete_taps(name)
-    return entry.conversion.code, [taps[k][1] - taps[k][0] for k in range(STAGES + 1)]
+    taps = entry.complete_taps(name, LAST_TAP)
+    return entry.conversion.code, [taps[k][1] - taps[k][0] for k in range(LAST_TAP + 1)]
 
 
 def position(skew, threshold, name):
     """Fractional stage where the skew falls through the threshold."""
-    for k in range(STAGES):
+    for k in range(LAST_TAP):
         if skew[k] >= threshold > skew[k + 1]:
             return k + (skew[k] - threshold) / (skew[k] - skew[k + 1])
     raise RecordError(f"label {name}: the skew never falls through {threshold:g} ps")
@@ -23,8 +26,8 @@ def position(skew, threshold, name):
 
 def figures(labels):
     quiet_code, quiet_skew = skews(labels, QUIET)
-    if not 0 < quiet_code < STAGES:
-        raise RecordError(f"quiet code {quiet_code} is not inside 1 to {STAGES - 1}")
+    if not 0 < quiet_code < LAST_TAP:
+        raise RecordError(f"quiet code {quiet_code} is not inside 1 to {LAST_TAP - 1}")
     setup = (quiet_skew[quiet_code] + quiet_skew[quiet_code + 1]) / 2
     quiet_position = position(quiet_skew, setup, QUIET)
 

@@ -31,8 +31,8 @@ class Label:
     completion: tuple | None = None  # (done_ps, capture_ps) after the launch edge
     release: tuple | None = None  # (last_stop_tap_ps, stop_release_ps) after the launch edge
 
-    def complete_taps(self, name):
-        missing = [stage for stage in range(STAGES + 1) if stage not in self.taps]
+    def complete_taps(self, name, last=STAGES):
+        missing = [stage for stage in range(last + 1) if stage not in self.taps]
         if missing:
             raise RecordError(f"label {name}: no taps for stage {missing[0]} ({len(missing)} stages missing)")
         return self.taps

@@ -92,6 +92,12 @@ def droop(name, shifts):
 droop('droop_largest_last.log', [('before', 0.3), ('between', -1.3), ('catchup', 0.1)])
 droop('droop_largest_first.log', [('before', 1.6), ('between', -0.4)])
 
+# the deck times taps up to stage 56; a case with only those must still give the shift, a gap must fail
+short = [l for l in (CASES / 'droop_largest_last.log').read_text().splitlines()
+         if not (l.startswith('taps ') and int(l.split()[2]) > 56)]
+write('droop_short_taps.log', short)
+write('droop_tap_gap.log', [l for l in short if not (l.startswith('taps between ') and l.split()[2] == '40')])
+
 # inputs that must fail
 clean_lines = (CASES / 'transfer_clean.log').read_text().splitlines()
 write('transfer_no_zero.log', [l for l in clean_lines if not l.startswith('conversion c2 ')])

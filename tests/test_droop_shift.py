@@ -12,6 +12,7 @@ def run(log):
 @pytest.mark.parametrize("case, shift, code_shift", [
     ("droop_largest_last.log", 1.3, 1),
     ("droop_largest_first.log", 1.6, 2),
+    ("droop_short_taps.log", 1.3, 1),
 ])
 def test_largest_shift(case, shift, code_shift):
     found = figures(run(CASES / case))
@@ -47,6 +48,7 @@ def test_quiet_code_at_full_scale_fails(tmp_path):
     ("missing.log", "cannot read"),
     ("droop_no_quiet.log", "label quiet"),
     ("droop_only_quiet.log", "no drooped label"),
+    ("droop_tap_gap.log", "label between: no taps for stage 40"),
     ("garbled_bits.log", "63 characters"),
     ("garbled_number.log", "not a number"),
 ])
