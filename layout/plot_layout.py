@@ -14,13 +14,13 @@ def render(view, box, width, height):
     return view.get_pixels_with_options(width, height, 0, 1, 0.0, box)
 
 
-# The whole array above, and its left end (risers, reset drivers, first columns) below.
+# The whole array above, and its left end (connector, reset drivers, first columns) below.
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "vernier_array.gds"))
-    parser.add_argument("--output", default=str(ROOT / "doc" / "vernier_array_layout.png"))
+    parser.add_argument("gds", nargs="?", default=str(ROOT / "build" / "gds" / "vernier_array.gds"))
+    parser.add_argument("output", nargs="?", default=str(ROOT / "doc" / "vernier_array_layout.png"))
     parser.add_argument("--width", type=int, default=1200)
-    parser.add_argument("--detail", type=float, default=100.0, help="width of the lower view in um")
+    parser.add_argument("--detail", type=float, default=60.0, help="width of the lower view in um")
     arguments = parser.parse_args()
 
     view = lay.LayoutView()
