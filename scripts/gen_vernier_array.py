@@ -3,10 +3,6 @@ import argparse
 import pathlib
 
 COLUMNS = 63
-TAP_WIRE = "2f"
-OUTPUT_WIRE = "1f"
-RAIL_WIRE = "50f"
-RESET_WIRE = "60f"
 
 
 def mos(name, drain, gate, source, body, model, width, length):
@@ -25,8 +21,6 @@ def inverter(prefix, input_net, output_net, pwidth, nwidth):
 
 def column_subcircuit():
     return [
-        "* Every plain C is an estimated wire load until the array is drawn.",
-        "",
         "* ONE COLUMN",
         "* Both taps carry the same load: the start tap a dummy clock load beside the arbiter's data",
         "* input, the stop tap a dummy data load beside its clock input.",
@@ -37,9 +31,6 @@ def column_subcircuit():
         "xarbiter start_out stop_out q vdd vss tspc_arbiter",
         "xclockload start_out vdd vss arbiter_clock_load",
         "xdataload stop_out vdd vss arbiter_data_load",
-        f"cstart start_out vss {TAP_WIRE}",
-        f"cstop stop_out vss {TAP_WIRE}",
-        f"cq q vss {OUTPUT_WIRE}",
         ".ends vernier_column",
     ]
 
@@ -48,22 +39,22 @@ def reset_driver_subcircuit():
     return [
         "* LINE RESET DRIVER",
         "* Drives the precharge and enable gates of one line's 64 stages, about 0.45 pF with wire.",
-        "* The line is released as soon as either input rises and precharged only once both are low.",
+        "* Only the line's own input releases it, so the release time does not depend on the interval.",
+        "* The hold input sits in the pull-up alone: the line is precharged once both inputs are low, and",
+        "* while its own input is low and hold is high, the keeper holds line_b low.",
         ".subckt line_reset_driver line hold reset vdd vss",
         mos("xmphold", "series", "hold", "vdd", "vdd", "pfet_01v8", 8, 0.15),
         mos("xmpfirst", "line_b", "line", "series", "vdd", "pfet_01v8", 8, 0.15) + " ; two in series match the old 4 um pull-up",
         mos("xmnfirst", "line_b", "line", "vss", "vss", "nfet_01v8", 2, 0.15),
-        mos("xmnhold", "line_b", "hold", "vss", "vss", "nfet_01v8", 2, 0.15),
+        mos("xmpkeep", "line_b", "reset", "vdd", "vdd", "pfet_01v8", 0.42, 1) + " ; weak, overridden by either input",
+        mos("xmnkeep", "line_b", "reset", "vss", "vss", "nfet_01v8", 0.42, 1),
         *inverter("second", "line_b", "reset", 24, 12),
-        "cline_b line_b vss 1f",
-        f"creset reset vss {RESET_WIRE}",
         ".ends line_reset_driver",
         "",
         "* HOLD INPUT LOAD",
-        "* The stop input also drives the start driver's hold gates, so the start input carries the same.",
+        "* The stop input also drives the start driver's hold gate, so the start input carries the same.",
         ".subckt reset_hold_load line vdd vss",
         mos("xmpload", "vdd", "line", "vdd", "vdd", "pfet_01v8", 8, 0.15),
-        mos("xmnload", "vss", "line", "vss", "vss", "nfet_01v8", 2, 0.15),
         ".ends reset_hold_load",
     ]
 
@@ -81,8 +72,6 @@ def line_ends():
         "* LINE ENDS",
         f"xstartend s{last} start_end start_reset vbn_start vbp_reset vdd vss delay_stage",
         f"xstopend p{last} stop_end stop_reset vbn_stop vbp_reset vdd vss delay_stage",
-        "cstartend start_end vss 1f",
-        "cstopend stop_end vss 1f",
         "",
         "* DONE TOGGLE",
         "* done changes state once each time a stop edge has passed all 63 arbiters. A level would",
@@ -91,14 +80,10 @@ def line_ends():
         *inverter("done2", "done_b", "done_clock", 2, 1),
         "xdoneflop done_next done_clock done vdd vss tspc_arbiter",
         *inverter("donenext", "done", "done_next", 0.84, 0.42),
-        "cdoneb done_b vss 0.5f",
-        "cdoneclock done_clock vss 1f",
         "",
         "* DUMMY DONE BUFFER",
         *inverter("dummy1", f"s{last}", "dummy_b", 1, 0.5),
         *inverter("dummy2", "dummy_b", "dummy_done", 2, 1),
-        "cdummyb dummy_b vss 0.5f",
-        "cdummydone dummy_done vss 2f",
     ]
     return lines
 
@@ -133,15 +118,7 @@ def netlist(command):
     for k in range(1, COLUMNS + 1):
         lines += column(k)
     lines += [""] + line_ends()
-    lines += [
-        "",
-        "* RAIL WIRE LOAD",
-        f"cvbnstart vbn_start vss {RAIL_WIRE}",
-        f"cvbnstop vbn_stop vss {RAIL_WIRE}",
-        f"cvbpreset vbp_reset vdd {RAIL_WIRE}",
-        "",
-        ".ends vernier_array",
-    ]
+    lines += ["", ".ends vernier_array"]
     return "\n".join(lines) + "\n"
 
 

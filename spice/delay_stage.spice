@@ -8,23 +8,18 @@ xmpswitch x rst a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * STARVED PULL-DOWN
 * starving NMOS sits on x so that node b never shares charge with x
-xmnstarve x vbn b vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnswitch b in c vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; empties b quickly
+* L=0.25 halves the channel charge that each set edge draws from vbn and that the precharge refills.
+xmnstarve x vbn b vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnswitch b in c vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; its gate loads the previous tap
 * on through the whole conversion; cuts the pull-down while the line is reset and in is still high
-xmnenable c rst vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; its gate is most of the reset net
+xmnenable c rst vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; its gate is most of the reset net
 
 * FULL-SWING HELPERS
 xmnhelp x out b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmphelp a out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RESTORING INVERTER
-xmprestore out x vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; skewed high, drives the tap
-xmnrestore out x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; above minimum area for matching
-
-* ESTIMATED WIRE LOAD
-cx x vss 0.5f
-ca a vdd 0.2f
-cb b vss 0.2f
-cc c vss 0.2f
+xmprestore out x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; skewed high, drives the tap
+xmnrestore out x vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; above minimum for matching, small to keep x light
 
 .ends delay_stage

@@ -23,11 +23,6 @@ xmnbuf q qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 xmpkeep qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmnkeep qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* WIRE LOAD ESTIMATE
-cn1 n1 vss 0.3f
-cn2 n2 vss 0.3f
-cqb qb vss 0.3f
-
 .ends tspc_arbiter
 
 .subckt arbiter_clock_load ck vdd vss
