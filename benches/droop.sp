@@ -7,8 +7,9 @@ Selkie-Vernier droop: mid-scale code under a 90 mV supply droop
 .option klu
 
 * TIMING
-* Period 0 converts quietly; periods 1 to 3 see the droop edge before the start edge, between the
-* edges and at catch-up. The first run aims the interval at mid-scale and sets the edge times.
+* Period 0 is the first conversion after arm rises, which the control logic discards. Period 1
+* converts quietly; periods 2 to 4 see the droop edge before the start edge, between the edges and at
+* catch-up. The first run aims the interval at mid-scale and sets the edge times.
 .param period = 20n
 .param half = 10n
 .param edge = 50p
@@ -18,19 +19,19 @@ Selkie-Vernier droop: mid-scale code under a 90 mV supply droop
 .param droop_edge = 1n
 .param droop_depth = 90m
 .param vtop = {max(vdd, 1.8)}
-.param droop1 = {launch0 + 1*period - 1.5n}
-.param droop2 = {launch0 + 2*period + interval/2 - droop_edge/2}
-.param droop3 = {launch0 + 3*period + catchup - droop_edge/2}
+.param droop1 = {launch0 + 2*period - 1.5n}
+.param droop2 = {launch0 + 3*period + interval/2 - droop_edge/2}
+.param droop3 = {launch0 + 4*period + catchup - droop_edge/2}
 
 * SUPPLY
-* each droop is held until both lines are reset and released before the next launch
+* each droop is held until the stop input falls and released before the next launch
 vsupply vdd_source 0 pwl(0 {vtop}
 + {droop1} {vtop} {droop1+droop_edge} {vtop-droop_depth}
-+ {launch0+1*period+half+0.5n} {vtop-droop_depth} {launch0+1*period+half+1.5n} {vtop}
++ {launch0+2*period+half+interval} {vtop-droop_depth} {launch0+2*period+half+interval+1n} {vtop}
 + {droop2} {vtop} {droop2+droop_edge} {vtop-droop_depth}
-+ {launch0+2*period+half+0.5n} {vtop-droop_depth} {launch0+2*period+half+1.5n} {vtop}
++ {launch0+3*period+half+interval} {vtop-droop_depth} {launch0+3*period+half+interval+1n} {vtop}
 + {droop3} {vtop} {droop3+droop_edge} {vtop-droop_depth}
-+ {launch0+3*period+half+0.5n} {vtop-droop_depth} {launch0+3*period+half+1.5n} {vtop})
++ {launch0+4*period+half+interval} {vtop-droop_depth} {launch0+4*period+half+interval+1n} {vtop})
 rsupply vdd_source vdd 0.5
 
 * LAUNCH CLOCK AND REPLICA PATH
@@ -116,7 +117,7 @@ echo "aim_code $&code interval_mid_ps $&interval_mid_ps"
 alterparam interval = $&interval_mid
 alterparam catchup = $&catchup_mid
 reset
-tran 20p 82n
+tran 20p 102n
 
 let vhalf = v(vdd_source)[0]/2
 let n = 0
@@ -133,7 +134,7 @@ while n <= 3
   if n = 3
     set label = catchup
   end
-  let launch = 2e-9 + n*20e-9
+  let launch = 2e-9 + (n + 1)*20e-9
   let capture = launch + 19.9e-9
   let window_end = launch + 10e-9
   let taps_end = launch + 19e-9

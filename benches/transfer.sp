@@ -7,12 +7,15 @@ Selkie-Vernier transfer: eight conversions at 50 MHz
 .option klu
 
 * TIMING
-* Period 0 is disarmed and shows that both lines stay low; periods 1 to 8 convert.
+* Period 0 is disarmed and shows that both lines stay low. Period 1 is the first conversion after arm
+* rises, which the control logic discards because the lines and their bias start from rest; periods 2
+* to 9 are the eight conversions c1 to c8.
 .param period = 20n
 .param half = 10n
 .param edge = 50p
 .param launch0 = 2n
 .param interval0 = 500p
+.param warmup = 500p
 .param interval1 = -100p
 .param interval2 = 0
 .param interval3 = 250p
@@ -22,7 +25,7 @@ Selkie-Vernier transfer: eight conversions at 50 MHz
 .param interval7 = 1250p
 .param interval8 = 2600p
 .param arm_rise = 13n
-.param tstop = 182n
+.param tstop = 202n
 
 * SUPPLY
 vsupply vdd_source 0 {vdd}
@@ -35,22 +38,24 @@ rstart start_source start 50
 vstop stop_source 0 pwl(0 0
 + {launch0+interval0} 0 {launch0+interval0+edge} {vdd}
 + {launch0+interval0+half} {vdd} {launch0+interval0+half+edge} 0
-+ {launch0+1*period+interval1} 0 {launch0+1*period+interval1+edge} {vdd}
-+ {launch0+1*period+interval1+half} {vdd} {launch0+1*period+interval1+half+edge} 0
-+ {launch0+2*period+interval2} 0 {launch0+2*period+interval2+edge} {vdd}
-+ {launch0+2*period+interval2+half} {vdd} {launch0+2*period+interval2+half+edge} 0
-+ {launch0+3*period+interval3} 0 {launch0+3*period+interval3+edge} {vdd}
-+ {launch0+3*period+interval3+half} {vdd} {launch0+3*period+interval3+half+edge} 0
-+ {launch0+4*period+interval4} 0 {launch0+4*period+interval4+edge} {vdd}
-+ {launch0+4*period+interval4+half} {vdd} {launch0+4*period+interval4+half+edge} 0
-+ {launch0+5*period+interval5} 0 {launch0+5*period+interval5+edge} {vdd}
-+ {launch0+5*period+interval5+half} {vdd} {launch0+5*period+interval5+half+edge} 0
-+ {launch0+6*period+interval6} 0 {launch0+6*period+interval6+edge} {vdd}
-+ {launch0+6*period+interval6+half} {vdd} {launch0+6*period+interval6+half+edge} 0
-+ {launch0+7*period+interval7} 0 {launch0+7*period+interval7+edge} {vdd}
-+ {launch0+7*period+interval7+half} {vdd} {launch0+7*period+interval7+half+edge} 0
-+ {launch0+8*period+interval8} 0 {launch0+8*period+interval8+edge} {vdd}
-+ {launch0+8*period+interval8+half} {vdd} {launch0+8*period+interval8+half+edge} 0)
++ {launch0+1*period+warmup} 0 {launch0+1*period+warmup+edge} {vdd}
++ {launch0+1*period+warmup+half} {vdd} {launch0+1*period+warmup+half+edge} 0
++ {launch0+2*period+interval1} 0 {launch0+2*period+interval1+edge} {vdd}
++ {launch0+2*period+interval1+half} {vdd} {launch0+2*period+interval1+half+edge} 0
++ {launch0+3*period+interval2} 0 {launch0+3*period+interval2+edge} {vdd}
++ {launch0+3*period+interval2+half} {vdd} {launch0+3*period+interval2+half+edge} 0
++ {launch0+4*period+interval3} 0 {launch0+4*period+interval3+edge} {vdd}
++ {launch0+4*period+interval3+half} {vdd} {launch0+4*period+interval3+half+edge} 0
++ {launch0+5*period+interval4} 0 {launch0+5*period+interval4+edge} {vdd}
++ {launch0+5*period+interval4+half} {vdd} {launch0+5*period+interval4+half+edge} 0
++ {launch0+6*period+interval5} 0 {launch0+6*period+interval5+edge} {vdd}
++ {launch0+6*period+interval5+half} {vdd} {launch0+6*period+interval5+half+edge} 0
++ {launch0+7*period+interval6} 0 {launch0+7*period+interval6+edge} {vdd}
++ {launch0+7*period+interval6+half} {vdd} {launch0+7*period+interval6+half+edge} 0
++ {launch0+8*period+interval7} 0 {launch0+8*period+interval7+edge} {vdd}
++ {launch0+8*period+interval7+half} {vdd} {launch0+8*period+interval7+half+edge} 0
++ {launch0+9*period+interval8} 0 {launch0+9*period+interval8+edge} {vdd}
++ {launch0+9*period+interval8+half} {vdd} {launch0+9*period+interval8+half+edge} 0)
 rstop stop_source stop 50
 
 * STATIC CONTROLS
@@ -97,7 +102,7 @@ echo "disarmed_line_v = $&disarmed_v"
 
 * POWER OVER THE EIGHT CONVERSIONS
 let supply_power = -v(vdd_source)*i(vsupply)
-meas tran supply_avg avg supply_power from=22e-9 to=182e-9
+meas tran supply_avg avg supply_power from=42e-9 to=202e-9
 let power_mw = supply_avg*1e3
 echo "supply_mw = $&power_mw"
 
@@ -106,7 +111,7 @@ echo "supply_mw = $&power_mw"
 * the stop edge has passed every arbiter, and the stop line is released when its input falls.
 let n = 1
 while n <= 8
-  let launch = launch0 + n*period
+  let launch = launch0 + (n + 1)*period
   let capture = launch + 19.9e-9
   let window_end = launch + 10e-9
   let period_end = launch + 20e-9
@@ -146,7 +151,7 @@ end
 
 * TAP CROSSINGS
 * Conversion 8, beyond full scale, holds the start line until its edge has passed every stage.
-let launch = launch0 + 8*period
+let launch = launch0 + 9*period
 let edge_from = launch - 1e-9
 let taps_end = launch + 19e-9
 * stage 0 is the pair of line inputs
