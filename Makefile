@@ -1,7 +1,8 @@
 CONFIG := signoff/selkie_vernier.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt_027C_1v80 ss_n20C_1v71 ff_105C_1v89
-CORES := $(shell nproc)
+# An extracted whole-macro run holds about 2.6 GB, so at most six run at once in 24 GB.
+CORES := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 PYTEST ?= python3 -m pytest
 PYTHON_EXE ?= python3
 LAYOUT_SOURCES := layout/vernier_array.py spice/vernier_array.spice spice/delay_stage.spice \

@@ -3,6 +3,9 @@ Bias chain start-up from zero state
 .include spice/vernier_array.spice
 .include benches/typical_trim.spice
 
+* KLU keeps the ramp with the extracted array as load inside the bench's time limit
+.option klu
+
 * SUPPLY
 * The dc value feeds the operating point and the ramp feeds the transient.
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -77,7 +80,7 @@ foreach device xbias.xcore.xmn1 xbias.xcore.xmn2 xmirror.xmnin1 xmirror.xmnin2 x
 end
 
 * mirror units, leg by leg; a trim leg counts only while its bit is on
-compose leg_units values 6 52 99 1 2 4
+compose leg_units values 6 49 85 1 2 4
 compose leg_on values 1 1 1 0 0 0
 let bit = 0
 while bit < 3
