@@ -1,17 +1,11 @@
 import sys
 
 from tap_linearity import tap_figures
-from tdc_records import RecordError, run
+from tdc_records import measured_label, run
 
 
 def figures(labels):
-    with_taps = [name for name, entry in labels.items() if entry.taps]
-    if len(with_taps) != 1:
-        raise RecordError(f"{len(with_taps)} labels with taps, expected exactly one")
-    name = with_taps[0]
-    entry = labels[name]
-    if entry.conversion is None:
-        raise RecordError(f"no conversion for label {name}")
+    name, entry = measured_label(labels, "the run log")
 
     found = tap_figures(entry.complete_taps(name))
     lines = [f"{name} {entry.conversion.interval_ps:g} ps code {entry.conversion.code}"]

@@ -2,19 +2,12 @@ import statistics
 import sys
 
 from tap_linearity import column_lsbs, tap_figures
-from tdc_records import STAGES, RecordError, read_records
+from tdc_records import STAGES, RecordError, measured_label, read_records, report
 
 
 def measured_sample(path):
     """The one conversion of an array run: its tap crossings, their figures and its code."""
-    labels = read_records(path)
-    with_taps = [name for name, entry in labels.items() if entry.taps]
-    if len(with_taps) != 1:
-        raise RecordError(f"{path}: {len(with_taps)} labels with taps, expected exactly one")
-    name = with_taps[0]
-    entry = labels[name]
-    if entry.conversion is None:
-        raise RecordError(f"{path}: no conversion for label {name}")
+    name, entry = measured_label(read_records(path), path)
 
     taps = entry.complete_taps(name)
     return {"path": path, "taps": taps, "columns": column_lsbs(taps), "figures": tap_figures(taps),
@@ -94,14 +87,7 @@ def main(argv):
     if len(argv) < 2:
         print(f"usage: {argv[0]} LOG LOG ...", file=sys.stderr)
         return 2
-    try:
-        lines = spread(argv[1:])
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return report(lambda: spread(argv[1:]))
 
 
 if __name__ == "__main__":

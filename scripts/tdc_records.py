@@ -66,6 +66,17 @@ def parse_taps(words, where):
     return label, int(stage), number(start, where), number(stop, where)
 
 
+def measured_label(labels, where):
+    """The one label with taps, which must also hold a conversion."""
+    with_taps = [name for name, entry in labels.items() if entry.taps]
+    if len(with_taps) != 1:
+        raise RecordError(f"{where}: {len(with_taps)} labels with taps, expected exactly one")
+    name = with_taps[0]
+    if labels[name].conversion is None:
+        raise RecordError(f"{where}: no conversion for label {name}")
+    return name, labels[name]
+
+
 def parse_times(words, where):
     if len(words) != 4:
         raise RecordError(f"{where}: a {words[0]} record has 4 fields, found {len(words)}")
@@ -112,16 +123,21 @@ def read_records(path):
     return labels
 
 
-def run(compute, argv):
-    """Run a command that prints figures only when every one of them could be computed."""
-    if len(argv) != 2:
-        print(f"usage: {argv[0]} LOG", file=sys.stderr)
-        return 2
+def report(compute):
+    """Print the figures only when every one of them could be computed."""
     try:
-        lines = compute(read_records(argv[1]))
+        lines = compute()
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for line in lines:
         print(line)
     return 0
+
+
+def run(compute, argv):
+    """Figures of one run log."""
+    if len(argv) != 2:
+        print(f"usage: {argv[0]} LOG", file=sys.stderr)
+        return 2
+    return report(lambda: compute(read_records(argv[1])))

@@ -1,6 +1,6 @@
 import pytest
 
-from helpers import CASES, figures
+from helpers import CASES, fails, figures, rewrite_taps, swap_lines
 from helpers import run as run_script
 
 
@@ -27,15 +27,7 @@ def test_bowed_array():
 
 
 def test_swapped_lines_give_negative_lsb(tmp_path):
-    swapped = []
-    for line in (CASES / "array_bowed.log").read_text().splitlines():
-        words = line.split()
-        if words and words[0] == "taps":
-            words[3], words[4] = words[4], words[3]
-        swapped.append(" ".join(words))
-    log = tmp_path / "swapped.log"
-    log.write_text("\n".join(swapped) + "\n")
-    found = figures(run(log))
+    found = figures(run(rewrite_taps(CASES / "array_bowed.log", tmp_path / "swapped.log", swap_lines)))
     assert found["lsb_ps"] == pytest.approx(-24.0)
     assert found["inl_taps_lsb"] == pytest.approx(INL, rel=1e-3)
 
@@ -48,21 +40,11 @@ def test_swapped_lines_give_negative_lsb(tmp_path):
     ("garbled_number.log", "not a number"),
 ])
 def test_bad_input_fails(case, message):
-    result = run(CASES / case)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert " = " not in result.stdout
+    fails(run(CASES / case), message)
 
 
 def test_equal_lines_fail(tmp_path):
-    equal = []
-    for line in (CASES / "array_bowed.log").read_text().splitlines():
-        words = line.split()
-        if words and words[0] == "taps":
-            words[4] = words[3]
-        equal.append(" ".join(words))
-    log = tmp_path / "equal.log"
-    log.write_text("\n".join(equal) + "\n")
-    result = run(log)
-    assert result.returncode != 0
-    assert "LSB is zero" in result.stderr
+    def same_times(words):
+        words[4] = words[3]
+
+    fails(run(rewrite_taps(CASES / "array_bowed.log", tmp_path / "equal.log", same_times)), "LSB is zero")

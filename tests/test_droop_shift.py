@@ -1,6 +1,6 @@
 import pytest
 
-from helpers import CASES, figures
+from helpers import CASES, fails, figures, rewrite_taps, swap_lines
 from helpers import run as run_script
 
 
@@ -22,14 +22,7 @@ def test_largest_shift(case, shift, code_shift):
 
 
 def test_swapped_lines_fail(tmp_path):
-    swapped = []
-    for line in (CASES / "droop_largest_last.log").read_text().splitlines():
-        words = line.split()
-        if words and words[0] == "taps":
-            words[3], words[4] = words[4], words[3]
-        swapped.append(" ".join(words))
-    log = tmp_path / "swapped.log"
-    log.write_text("\n".join(swapped) + "\n")
+    log = rewrite_taps(CASES / "droop_largest_last.log", tmp_path / "swapped.log", swap_lines)
     result = run(log)
     assert result.returncode != 0
     assert "never falls" in result.stderr
@@ -53,7 +46,4 @@ def test_quiet_code_at_full_scale_fails(tmp_path):
     ("garbled_number.log", "not a number"),
 ])
 def test_bad_input_fails(case, message):
-    result = run(CASES / case)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert " = " not in result.stdout
+    fails(run(CASES / case), message)

@@ -1,6 +1,6 @@
 import pytest
 
-from helpers import CASES, figures
+from helpers import CASES, fails, figures, rewrite_taps, swap_lines
 from helpers import run as run_script
 
 
@@ -31,14 +31,7 @@ def test_taps_come_from_first_label_with_taps():
 
 
 def test_swapped_lines_give_negative_lsb(tmp_path):
-    swapped = []
-    for line in (CASES / "transfer_clean.log").read_text().splitlines():
-        words = line.split()
-        if words and words[0] == "taps":
-            words[3], words[4] = words[4], words[3]
-        swapped.append(" ".join(words))
-    log = tmp_path / "swapped.log"
-    log.write_text("\n".join(swapped) + "\n")
+    log = rewrite_taps(CASES / "transfer_clean.log", tmp_path / "swapped.log", swap_lines)
     assert figures(run(log))["lsb_ps"] == pytest.approx(-24.0)
 
 
@@ -57,10 +50,7 @@ def test_no_line_makes_every_conversion_an_error():
     ("garbled_number.log", "not a number"),
 ])
 def test_bad_input_fails(case, message):
-    result = run(CASES / case)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert " = " not in result.stdout
+    fails(run(CASES / case), message)
 
 
 def test_window_figures_pick_the_worst_conversion():
@@ -92,7 +82,4 @@ def test_straight_taps_have_no_tap_inl():
     ("garbled_done.log", "4 fields"),
 ])
 def test_missing_window_record_fails(case, message):
-    result = run(CASES / case)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert " = " not in result.stdout
+    fails(run(CASES / case), message)
