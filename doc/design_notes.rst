@@ -207,8 +207,267 @@ Supply sensitivity of the conditioner
   4.9 ps at typical, about 0.2 LSB. This is the plan's allowance for a droop between the
   start and stop edges, used up in full.
 
+Conversion window
+-----------------
+
+Stop edge reached the last arbiters after the capture
+  As first built, q was captured on the falling clock edge, 9.9 ns after launch, and each line was
+  reset from its own falling input edge. For a full-scale interval at ss_n20C_1v71 done came
+  10.0 ns after launch, and for the 2.6 ns interval beyond full scale 10.7 ns after it, so the
+  function row missed there (8 code errors). Beyond full scale the start line was also reset
+  before the stop edge had passed every arbiter, so a long interval read a code below 63.
+  The stop line's own delay from launch to the last tap is about 8.4 ns at ss_n20C_1v71
+  (conditioner, the wait for the reset to lift and 63 x 126 ps), so a falling-edge capture with
+  1.0 ns of margin would have needed t2 near 90 ps at ss with the 2.6 ns interval included, about
+  a quarter faster than the stage can be made with its present loads. We kept the stage and moved
+  the window instead:
+
+  - The start line's reset driver takes both inputs (a NOR2 as its first gate), so the start line
+    is released when either input rises and precharged only once both are low. Every start tap
+    stays set until the stop input falls, whatever the interval.
+  - The stop line is still reset from its own falling input. Its driver has the same NOR2 with
+    the second input tied low, so both lines wait equally for their reset to lift.
+  - q is captured on the next rising clock edge, the launch of the following conversion. The
+    arbiters hold q until the next stop edge reaches them.
+  - done is the output of a TSPC flip-flop that toggles on the buffered last stop tap. A level
+    taken from the last tap would fall again with the stop line's reset, before the capture.
+
+  The only timing that the window still sets is the stop line's own delay, which must end before
+  its input falls. The transfer bench prints it as line_margin_ns (stop input falling minus the
+  last stop tap, worst over the eight conversions). With this change the transfer bench on the
+  schematic (commit 9ae6023, ``signoff sim ... transfer``) gave:
+
+  ============== ===== ============== ============== ========= ========
+  corner         code  done_margin_ns line_margin_ns done_ns   range_ns
+                 errors
+  ============== ===== ============== ============== ========= ========
+  tt_027C_1v80   0     10.34          3.42           9.54      1.500
+  ss_n20C_1v71   0     8.91           2.17           10.97     1.699
+  ============== ===== ============== ============== ========= ========
+
+  done_ns is the latest done toggle after launch, reached by the 2.6 ns interval.
+
+Window on the extracted array
+  On the drawn and extracted array, in the clean-clone sign-off run of commit 264b48f, the stop edge
+  reached the last stage at least 2.85 ns (tt_027C_1v80), 1.24 ns (ss_n20C_1v71) and 3.84 ns
+  (ff_105C_1v89) before the stop input fell, and every done toggle came at least 7.7 ns before the
+  capture. Every code of the eight conversions was on the bench's line at every corner.
+
+Start line released by the stop input
+  The first version of the start driver was a plain NOR2, so its two pull-down devices released the
+  start line faster when both inputs rose together, and the stop input released it alone when stop
+  led. A review of the window found the start line 36-46 ps ahead at T = 0 (1.6-1.9 LSB), which bent
+  the first codes by about 1.8 LSB of INL and missed the function row at ss_n20C_1v71 with 3 code
+  errors (finding 21 of the design review). Now only the line's own input pulls line_b down. The
+  hold input sits in the pull-up alone, and a weak keeper (W=0.42 L=1) holds line_b while the own
+  input is low and hold is high. The stop driver has the same devices with hold tied low, and the
+  start input carries a dummy of the hold gate that loads the stop input.
+
+Capture timing for the control logic
+  The control logic captures q and samples done on every rising launch edge. A conversion is
+  complete when done differs between the edge that launched it and the edge that captures it.
+  After the capture edge q holds until the next conversion's stop edge clocks arbiter 1. At
+  ff_105C_1v89 that was 233 ps after the launch edge for T = -0.1 ns on the schematic and 308 ps on
+  the extracted array (stop tap 1 at 408 ps after its stop edge, transfer in the sign-off run of
+  commit 264b48f), before the arbiter's own clock-to-q, so the control's flow script must constrain
+  q with a minimum input delay from that figure (finding 22).
+  The stop input must stay high until the stop edge has passed the last stage, which line_margin_ns
+  measures (finding 25). Intervals must stay well inside the period, because an interval of about
+  12 ns or more gives a done toggle with a stale or empty code (finding 23). Arm changes on the
+  falling clock edge, when the stop input is high for any positive interval, so the control must
+  mask late for the conversion that is disarmed (finding 24).
+
+Repairs before the drawing
+--------------------------
+
+Power at the limit before any wire
+  The first landing drew 1.459 mW at tt_027C_1v80 on the schematic against the 1.5 mW row, and the
+  first drawn array 1.93 mW. The levers were the switched gate area and the static bias:
+
+  - the restoring inverter went from 6/1 um to 3.5/0.7 um, the switching NMOS from 3 to 2.5 um and
+    the enable NMOS from 4 to 3 um, which lightens the tap, the starved node and the reset nets;
+  - the compact layout (below) cut the tap wiring from 23 fF to about 5 fF.
+
+  The schematic array bench at tt then printed 1.15 mW. With the wiring drawn the stages slowed by
+  about a fifth, so the line currents were raised again (49 start and 85 stop units at trim code 0,
+  against 40 and 72 before) to keep the LSB near 24 ps and the stop line inside the half cycle.
+  The transfer bench on the extracted array then printed 1.448 mW at tt in the sign-off run of
+  commit 264b48f, under the 1.5 mW row by 3.5 %. The plan's 1.2 mW on the schematic was not run
+  again on the final circuit, because the schematic no longer carries the array's wiring.
+
+Droop shift close to its limit at the slow corner
+  With the final line currents and decoupling split, the droop bench on the extracted array printed
+  0.71 LSB at tt, 1.998 LSB at ss_n20C_1v71 and 0.93 LSB at ff in the same run, the ss figure from
+  a droop completed before the start edge. Before the line currents were raised (commit 6949357)
+  the same bench gave 0.52, 0.97 and 1.10 LSB, so the rise is tied to the stronger currents or to
+  the larger share of the start line's decoupling. It meets the row with almost no margin and was
+  not tuned further.
+
+Bias lines sagged along each conversion
+  vbn_start and vbn_stop sank 37 and 47 mV during one conversion at tt (finding 19), because each
+  stage's starving NMOS forms its channel at the set edge and draws that charge through its gate,
+  and the tap-crossing transfer bowed 0.76 LSB. The starving NMOS is now L=0.25 instead of 0.5 at
+  the same width, which halves that charge, and the line decoupling, now inside the array, gives
+  the start line about 34 pF and the stop line about 18 pF, because the start stage keeps about
+  twice the starved delay of the stop stage and so needs the quieter line. The schematic array bench
+  at tt then showed 16 and 20 mV of sag and 0.26 LSB of tap INL, and the compact drawn array 10 and
+  16 mV. A tenth of the start line's capacitance and a fifth of the stop line's go to vdd, which
+  centres the droop shifts.
+
+Cascodes out of saturation
+  The line diodes ran at VGS of 1.2-1.4 V, which left the stop cascode -4.8 mV and, at
+  ff_105C_1v89, the master cascode -124 mV of VDS - VDS,sat (finding 20). The shorter starving
+  device lowers the diodes' VGS for the same stage current, and the mirror units became regular-Vt
+  devices, because the master cascode sits between the unit's drain and its gate and needs VGS above
+  two saturation voltages, which an lvt unit near 0.17 V of threshold at 105 C cannot give. Each
+  leg has one wide lvt cascode. The startup bench now checks every mirror output device and cascode
+  that carries current at the typical trim code, and rows headroom and headroom_fast hold the plan's
+  50 mV and 0 mV.
+
+Mismatch-ready mirror
+  The mirror's legs were single instances with m=, which share one mismatch draw. Every unit of a
+  leg is now its own instance, so a mismatch run draws each one. The line diodes stay single small
+  devices (W=0.42 L=0.25, a tenth of a stage), because a larger diode at the same ratio would raise
+  the static bias, so their mismatch still moves the whole LSB (see the mismatch run below).
+
+Drawn array
+-----------
+
+First drawing far heavier than the wire estimates
+  The first layout script stacked each block's devices in a vertical strip, ran its nets on met3
+  tracks beside the strip and joined the 126 stages through met4 rows along the array (column
+  pitch 18.7 um, 1223 x 71 um). It was DRC-clean and LVS-matched, but its extracted wiring was
+  far above the schematic's estimates: 6.4 fF on each starved node x against 0.5 fF, 23 fF on
+  each tap against 2 fF, 12.6 fF on each q against 1 fF. The array bench on that extraction at
+  tt_027C_1v80 gave t1 of 230 ps and t2 of 188 ps (129 and 105 ps on the schematic), an LSB of
+  41.6 ps against the 16-35 ps row, 1.93 mW, and a start line that did not reach its last stage in
+  the half cycle. The script was rewritten into three rows (start stages, arbiters with their dummy
+  loads, stop stages mirrored), with each stage a compact row cell of 6.86 um pitch, the tap a short
+  met1 run to the next stage and a straight drop to the arbiter, and rails across the rows. The
+  extracted wiring then became:
+
+  ========================== ========== ==================
+  net                        first (fF) three rows (fF)
+  ========================== ========== ==================
+  x (starved node)           6.4        2.3
+  a / b / c                  4.9 / 6.1  1.2 / 1.7 / 1.7
+                             / 3.7
+  start tap / stop tap       23.8 /     5.2 / 5.6
+                             22.5
+  q                          12.6       4.8-5.0
+  start_in / stop_in         14.5 /     13.3 / 13.3
+                             21.6
+  ========================== ========== ==================
+
+  Much of what remains on x, b and c is the fringe between contacted li1 strips and the
+  neighbouring gate poly, which a wider track spacing hardly moved (0.05 fF for twice the
+  spacing). The two taps of a column differ by 0.38 fF, because the stop tap drives six gates in
+  its half of the arbiter slice and the start tap four. A 2 um dead end on the start tap evened
+  them but slowed t1 by about 2 %, and was removed.
+
+DRC on the first drawings
+  The body taps were first drawn in the wrong implant, so LVS saw floating bodies. Magic's
+  licon.9 with psdm.5a needs 0.235 um from a gate contact to p-diffusion, so gate contacts sit
+  0.25 um above the diffusion. Magic's latch-up rules need a tap within 15 um of every diffusion,
+  so taps close each group at most 12 um apart. Pads and vias of one net that came close without
+  touching failed m1.2 and via.1a_b, and are now filled or spaced. Crossings between the two halves
+  of the arbiter slice run on met3, because the PMOS risers block met2.
+
+Wire loads leave the schematic
+  Once the array was drawn, the plain capacitors that stood for its wiring left
+  spice/vernier_array.spice, delay_stage and tspc_arbiter, because LVS refuses ideal elements and
+  the extracted netlist now carries the real ones. Every row bench simulates the extracted array.
+  The block benches that build column slices from the schematic (stage, trim, conditioner) now run
+  without wire loads, so their delays are lower bounds.
+
+Mismatch and crossings
+----------------------
+
+First mismatch run
+  ``signoff sim signoff/selkie_vernier.toml array --samples 5`` draws seeds 1 to 5 with the kit's
+  mismatch models on (MC_MM_SWITCH=1), the same seed giving the same draw at every corner. The
+  kit's mismatch moves Vth only. scripts/mismatch_spread.py reads the five run logs of one corner
+  and prints the spreads. The first run was made on the schematic of commit 9101eee, before the
+  repairs of the bias, mirror and stage and before the array was drawn, with the measured
+  conversion at 800 ps:
+
+  ============================================ ============= ============= =============
+  figure                                       tt_027C_1v80  ss_n20C_1v71  ff_105C_1v89
+  ============================================ ============= ============= =============
+  t1 sigma over the samples (ps)               5.51          7.44          3.73
+  t2 sigma over the samples (ps)               3.19          4.45          2.00
+  line LSB mean / sigma (ps)                   20.45 / 2.62  22.37 / 3.38  16.83 / 1.92
+  column LSB sigma about the line, columns     0.89          1.24          0.84
+  2-63, rms (ps)
+  column LSB sigma about the line, largest     1.62          2.12          1.41
+  (ps)
+  worst inl_taps_lsb over the samples          1.39          1.62          1.15
+  worst dnl_taps_lsb over the samples          0.47          0.64          0.46
+  ============================================ ============= ============= =============
+
+  - The column-to-column spread, which the INL sees, is within the plan's 1.5 ps budget for each
+    column's LSB. The largest single columns exceed it, but these are five-sample estimates.
+  - The line LSB moves as a whole by 1.9-3.4 ps (sigma). Its main source is the two small line
+    diodes of the mirror (one device each, W=0.5 L=0.5 at the time), whose Vth mismatch sets the
+    ratio of the two line currents. This is a gain error that the trim absorbs, but without trim
+    sample 3 reached 14.1 ps at ff_105C_1v89, under the lsb row's 16 ps. The repaired mirror keeps
+    one small diode per line (W=0.42 L=0.25), so this spread remains and is not yet re-measured.
+  - The INL estimate missed 1.5 LSB at ss_n20C_1v71 (1.59 and 1.62 LSB), of which 0.6-0.8 LSB was
+    the systematic bow of finding 19, since repaired. The estimate leaves out the arbiters'
+    offsets, which the taps cannot show.
+  - The mean line LSB of the five samples at tt lay 3.6 ps below the run without mismatch. Five
+    samples with the same seeds at every corner cannot tell whether that is a bias.
+  - At the time column 1's LSB entered the INL. It holds the wait for each line's reset driver,
+    which acts on every code alike, so the INL is now fitted through the first and last of the 63
+    transitions.
+
+Crossings
+  ``make crossings`` runs the conditioner, stability, startup, stage and array benches at slow
+  process hot at 1.89 V (ss, 105 C, res and cap high) and fast process cold at 1.71 V (ff, -20 C,
+  res and cap low), one at a time. ``--at vdd=1.89,temp=105`` is refused by signoff, so the target
+  passes two --at options. The first run (commit 9101eee with the array bench, schematic), with
+  two more points of ss with low passives and ff with high passives at their own corners' supply
+  and temperature:
+
+  ===================== ============== ============== ============== ==============
+  figure                slow hot       fast cold      ss, R/C low    ff, R/C high
+  ===================== ============== ============== ============== ==============
+  conditioner (ps)      77.8 / 30.5    63.0 / 25.7
+  delay / edge
+  loop gain peak (dB)   -5.66          -5.56          -5.37          -5.90
+  startup settle (%)    0.0065         0.0028         0.0058         0.0019
+  least headroom (mV)   -114.4         41.1           -52.4          -112.9
+  stage t1 / t2 /       131.8 / 110.2  122.5 / 96.6
+  LSB (ps)              / 21.64        / 25.94
+  array LSB (ps)        21.04          25.80          20.07          25.22
+  array INL / DNL       0.68 / 0.21    0.76 / 0.11    0.88 / 0.21    0.44 / 0.06
+  (LSB)
+  array power (mW)      1.78           1.24           1.25           2.12
+  ===================== ============== ============== ============== ==============
+
+  - The conditioner and stage benches first failed at both crossings with "Too few parameters
+    for subcircuit type line_reset_driver", because the driver had gained its hold input. They were
+    mended and the figures above come from the mended benches. Their column slices had also lost
+    the line decoupling when it moved into the array, which made t1 read 269-321 ps, and they now
+    instantiate it beside the bias chain.
+  - The mirror cascodes left saturation at three of the four points. The repaired mirror (finding
+    20) has not been run at the crossings yet.
+  - Every block kept working at both crossings, and no row bench's figure left its limit apart from
+    the headroom.
+
 Run time
 --------
+
+With the drawn array the whole macro holds the extracted array's devices and about 12,000 wiring
+capacitors, and one ngspice run holds about 2.6 GB. A first clean-clone CI run with eight runs at
+once ran out of memory and the kernel ended five of them, so ``make signoff`` now runs at most six
+at once. With ``.option klu`` in every transient deck, the clean-clone run of commit 264b48f took
+1,275-1,330 s for each transfer run, 861-936 s for each droop run and 110-190 s for each startup run,
+with six runs sharing the machine. The bench limits (45, 30 and 10 minutes) come from these runs.
+The macro's sign-off took 1,364 s for its rows and 199 s for the planted start-up fault.
+
+The notes below are from the first landing, on the schematic with the default solver.
+
 
 The whole macro holds about 2,300 MOSFETs with the capture loads. One whole-macro conversion at
 ss_n20C_1v71 (a 42 ns transient with the disarmed period and one conversion, 20 ps step limit),
@@ -249,3 +508,23 @@ Interval beyond full scale timed out done
   window that closed at the falling edge failed and voided the whole run. done is now timed up
   to 19 ns after launch, and done_ns reports the worst conversion, the one beyond full scale
   included.
+
+Records read as node names
+  The array bench's first records were named ``done`` and ``line``, and the operating-point table
+  that ngspice prints lists a node named done, which the record reader took for a short record and
+  rejected. The records are now ``completion`` and ``release``, which name no node.
+
+Taps cut off by the start line's reset
+  With the drawn array the start edge reaches the last stage about 10 ns after launch at tt and
+  later at ss, while a mid-scale interval releases the start line at about 11 ns. A tap that the
+  reset reaches first never rises, and its failed measure voided the run. The transfer and array
+  benches now time their taps in a conversion beyond full scale (2.6 ns), which holds the start line
+  until its edge has passed every stage, and the droop bench, which must convert at mid-scale, times
+  taps 0 to 56 only.
+
+First conversion after arm is slow
+  In the transfer runs the first conversion after arm rose took 0.2-0.4 ns longer to reach the last
+  stop stage than the later ones (10.18 ns against at most 9.85 ns at ss_n20C_1v71 on the extracted
+  array, commit 6949357), because the lines and their bias start from rest. The control logic
+  discards that conversion, so the transfer and droop benches now convert once before the measured
+  conversions and leave that conversion out.

@@ -4,8 +4,12 @@ Design review
 The plan was reviewed before any circuit was drawn. Findings 1 to 13 are cases that failed on
 the plan as first written, worked through by hand. Finding 14 came from a second reading of the
 plan and the benches, and finding 15 from the first whole-macro transient, which changed the
-line reset. The table keeps the case, its severity, what changed and the run that covers it.
-Rows marked "not yet built" name the part that will carry the cover.
+line reset. Findings 16 to 20 came from the review of the first landing, which probed its
+transients at tt_027C_1v80 and ss_n20C_1v71. Findings 21 to 25 came from a review of the new
+conversion window (finding 16's fix) by a reviewer who had no part in it, who worked cases through
+it by hand and with ``signoff sim`` on the schematic. The table keeps the case, its severity, what
+changed and the run that covers it. Rows marked "not yet built" name the part that will carry the
+cover. "The sign-off run" is the ``signoff run`` of both configurations named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +128,78 @@ Rows marked "not yet built" name the part that will carry the cover.
        the starving PMOS on vbp_reset. An enable NMOS at the foot of each pull-down cuts it
        while the line is reset.
      - transfer (eight back-to-back conversions at 50 MHz) and droop, at every corner.
+   * - 16
+     - The lines filled the 10 ns half cycle. At ss_n20C_1v71 done came 10.0 ns after launch for a
+       full-scale interval and 10.7 ns for the 2.6 ns one, after the 9.9 ns capture, and the start
+       line was reset before the stop edge had passed the last arbiters.
+     - serious
+     - The start line is held until both inputs are low, q is captured on the next launch edge, and
+       done toggles once a conversion (design notes, conversion window). The stop line must still
+       finish within the stop input's high time.
+     - rows done_margin and line_margin (transfer, every corner, extracted array) and function at
+       ss_n20C_1v71, in the sign-off run. The late flag is not yet built (control logic).
+   * - 17
+     - range_ns was 63 x LSB from the taps and counted codes that arrive after the capture.
+     - serious
+     - range_ns is the smaller of 63 x LSB and window_ns, the longest interval whose done toggle comes
+       before the capture, both from the same transfer run.
+     - range row; transfer_late case of the transfer script's tests.
+   * - 18
+     - 1.459 mW at tt_027C_1v80 on the schematic, 2.7 % under the 1.5 mW row before any wire was drawn.
+       The first drawn array, with 23 fF of wire on each tap, drew 1.93 mW.
+     - serious
+     - Lighter stages (restoring inverter, switch and enable devices), less static bias, and a compact
+       layout with about 5 fF of wire on each tap (design notes).
+     - power row on the extracted array in the sign-off run.
+   * - 19
+     - vbn_start and vbn_stop sank 37 and 47 mV along one conversion at tt, and the tap-crossing
+       transfer bowed 0.76 LSB.
+     - serious
+     - A shorter starving device (L=0.25) draws half the channel charge from its line at each set edge,
+       and the line decoupling moved into the array beside its rails (design notes).
+     - row tap_inl (transfer's inl_taps_lsb, every corner, extracted array) in the sign-off run.
+   * - 20
+     - The stop cascode had -4.8 mV of VDS - VDS,sat at tt and the master cascode -124 mV at ff,
+       because the line diodes ran at VGS of 1.2-1.4 V.
+     - moderate
+     - Regular-Vt mirror units with one wide lvt cascode per leg, and line diodes at lower VGS (design
+       notes). The startup bench checks every mirror output device and cascode.
+     - rows headroom (tt, ss, at least 50 mV) and headroom_fast (ff, at least 0 mV) in the sign-off
+       run.
+   * - 21
+     - With the start driver a plain NOR2, both pull-down devices released the start line when the two
+       edges came together, and the stop input released it alone when stop led. At T = 0 the start
+       line was 36-46 ps ahead (1.6-1.9 LSB), which bent the first codes (about 1.8 LSB of INL) and
+       missed the function row at ss_n20C_1v71 (3 code errors).
+     - serious
+     - Only the line's own input pulls line_b down. The hold input sits in the pull-up alone, and a weak
+       keeper holds line_b while the own input is low and hold is high.
+     - function row at every corner and the transfer's first codes, in the sign-off run.
+   * - 22
+     - Capturing q on the next launch edge races the next conversion. At ff with T = -0.1 ns stop tap 1
+       rises 233 ps after the launch edge (schematic), so q1 may change about 0.33 ns after it.
+     - moderate
+     - The capture timing in the design notes gives the hold window, and the control's flow script
+       must constrain q with a minimum input delay from it.
+     - not yet built (control logic and its flow script).
+   * - 23
+     - An interval of 12 ns or more (tt) gives code 0 with a done toggle before the capture, a valid
+       underflow, and an edge later than about 13 ns toggles done inside the next window.
+     - moderate
+     - None in the circuit. Intervals beyond the longest in the input requirements are outside the
+       specification, as two stop edges are (finding 9). A flop clocked by stop tap 1 with the start
+       input as data could mark them and is left to the control logic.
+     - the datasheet's input requirements (not yet built).
+   * - 24
+     - Arm changes on the falling clock edge, but stop is then high for any T > 0, so disarming resets
+       the stop line mid-conversion and flags late, and arming starts a stray stop edge.
+     - minor
+     - The control logic masks late for the conversion that is disarmed, and discards the first
+       conversion after arm rises, as planned.
+     - not yet built (control logic and its bench).
+   * - 25
+     - The stop line's window is the stop input's high time. With 20 % of wiring on the schematic's
+       8.1 ns traversal at ss, a stop pulse shorter than about 9.4 ns loses the last arbiters.
+     - minor
+     - The datasheet states the least stop high time, from line_margin_ns at ss_n20C_1v71.
+     - row line_margin; the datasheet (not yet built).
