@@ -148,8 +148,9 @@ cover. "The sign-off run" is the ``signoff run`` of both configurations named in
      - 1.459 mW at tt_027C_1v80 on the schematic, 2.7 % under the 1.5 mW row before any wire was drawn.
        The first drawn array, with 23 fF of wire on each tap, drew 1.93 mW.
      - serious
-     - Lighter stages (restoring inverter, switch and enable devices), less static bias, and a compact
-       layout with about 5 fF of wire on each tap (design notes).
+     - Lighter stages (restoring inverter, switch and enable devices) and a compact layout with about
+       5 fF of wire on each tap (design notes). The transfer bench printed 1.448 mW on the extracted
+       array, 3.5 % under the row.
      - power row on the extracted array in the sign-off run.
    * - 19
      - vbn_start and vbn_stop sank 37 and 47 mV along one conversion at tt, and the tap-crossing
