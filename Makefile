@@ -9,19 +9,23 @@ LAYOUT_SOURCES := layout/vernier_array.py spice/vernier_array.spice spice/delay_
 	spice/tspc_arbiter.spice spice/line_decoupling.spice
 CROSSING_BENCHES := conditioner stability startup stage array
 
-# The crossings of the supply and temperature ranges: slow process hot at the high supply, fast
-# process cold at the low supply. Each corner keeps its own resistor and capacitor corner.
-SLOW_HOT := --corner ss_n20C_1v71 --at vdd=1.89 --at temp=105
-FAST_COLD := --corner ff_105C_1v89 --at vdd=1.71 --at temp=-20
+# The crossings of the supply and temperature ranges: each process at the other end of the supply,
+# and at the other end of the temperature range. Each corner keeps its own resistor and capacitor
+# corner.
+CROSSINGS := slow_hot fast_cold fast_low slow_high
+slow_hot := --corner ss_n20C_1v71 --at vdd=1.89 --at temp=105
+fast_cold := --corner ff_105C_1v89 --at vdd=1.71 --at temp=-20
+fast_low := --corner ff_105C_1v89 --at vdd=1.71
+slow_high := --corner ss_n20C_1v71 --at vdd=1.89
 
-.PHONY: run test unit layout signoff stage trim conditioner array corners mismatch crossings plots clean
+.PHONY: run test unit layout cosim signoff stage trim conditioner array corners mismatch crossings plots clean
 
 # TYPICAL TRANSFER
 run:
 	signoff sim $(CONFIG) transfer --corner tt_027C_1v80
 
-# UNIT TESTS, LAYOUT, THEN SIGN-OFF ON EVERY CONFIGURATION
-test: unit layout signoff
+# UNIT TESTS, LAYOUT AND CONTROL LOGIC, THEN SIGN-OFF ON EVERY CONFIGURATION
+test: unit layout cosim signoff
 
 unit:
 	$(PYTEST) -q tests
@@ -32,7 +36,15 @@ layout: build/gds/vernier_array.gds
 build/gds/vernier_array.gds: $(LAYOUT_SOURCES)
 	$(PYTHON_EXE) layout/vernier_array.py --output $@
 
-signoff: layout
+# CONTROL LOGIC FOR THE TRANSFER DECK
+# A hold-off of one cycle raises arm at the first falling clock edge, as the deck's timing expects.
+cosim: build/logic/selkie_vernier_ctrl.vvp
+
+build/logic/selkie_vernier_ctrl.vvp: tb/selkie_vernier_ctrl_cosim.sv $(wildcard rtl/*.sv)
+	mkdir -p build/logic
+	iverilog -g2012 -s selkie_vernier_ctrl_cosim -Pselkie_vernier_ctrl_cosim.HOLD_OFF=1 -o $@ $^
+
+signoff: layout cosim
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run -j $(CORES) $$config || status=1; \
@@ -56,21 +68,30 @@ mismatch:
 		signoff sim -j $(CORES) $(CONFIG) array --samples 5 --corner $$corner --out build/mismatch/$$corner; \
 	done
 
-# SHORTEST BENCH OF EVERY BLOCK AT BOTH CROSSINGS, ONE AT A TIME, NOT IN CI
+# SHORTEST BENCH OF EVERY BLOCK AT EVERY CROSSING, ONE AT A TIME, NOT IN CI
 # A failed bench must not stop the others, so the status is kept and returned at the end.
 crossings:
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
-		echo "== $$bench slow_hot"; \
-		signoff sim -j 1 $(CONFIG) $$bench $(SLOW_HOT) --out build/crossings/$$bench-slow_hot || status=1; \
-		echo "== $$bench fast_cold"; \
-		signoff sim -j 1 $(CONFIG) $$bench $(FAST_COLD) --out build/crossings/$$bench-fast_cold || status=1; \
+		for point in $(CROSSINGS); do \
+			echo "== $$bench $$point"; \
+			case $$point in \
+				slow_hot) options="$(slow_hot)";; fast_cold) options="$(fast_cold)";; \
+				fast_low) options="$(fast_low)";; slow_high) options="$(slow_high)";; \
+			esac; \
+			signoff sim -j 1 $(CONFIG) $$bench $$options --out build/crossings/$$bench-$$point || status=1; \
+		done; \
 	done; \
 	exit $$status
 
-# LAYOUT PICTURE FOR THE DOCS
+# PICTURES FOR THE DOCS
+# The datasheet's curves come from the last sign-off run in build/signoff, and matplotlib goes into
+# the project's venv.
 plots: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/vernier_array.gds doc/vernier_array_layout.png
+	[ -x build/venv/bin/python ] || python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib
+	build/venv/bin/python scripts/plot_datasheet.py build/signoff/selkie_vernier/spec doc
 
 clean:
 	rm -rf build spec

@@ -1,15 +1,21 @@
-Selkie-Vernier transfer: eight conversions at 50 MHz
+Selkie-Vernier transfer: eight conversions at 50 MHz under the control logic
 
 .include spice/selkie_vernier.spice
 .include benches/capture_loads.spice
 .include benches/typical_trim.spice
+.include benches/controlled_macro.spice
+
+* control logic compiled by make with a hold-off of one cycle; its outputs follow a clock edge by
+* about the clock-to-q of a sky130_fd_sc_hd flip-flop
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/selkie_vernier_ctrl.vvp"] delay=350p
 
 .option klu
 
 * TIMING
 * Period 0 is disarmed and shows that both lines stay low. Period 1 is the first conversion after arm
 * rises, which the control logic discards because the lines and their bias start from rest; periods 2
-* to 9 are the eight conversions c1 to c8.
+* to 9 are the eight conversions c1 to c8. Period 10 (c9) has no stop edge, and period 11 (c10) has
+* its stop edge 14 ns after launch, so done toggles after the capture. Both must set late.
 .param period = 20n
 .param half = 10n
 .param edge = 50p
@@ -24,17 +30,12 @@ Selkie-Vernier transfer: eight conversions at 50 MHz
 .param interval6 = 1000p
 .param interval7 = 1250p
 .param interval8 = 2600p
-.param arm_rise = 13n
-.param tstop = 202n
+.param interval10 = 14n
+.param reset_release = 1n
+.param tstop = 265n
 
-* SUPPLY
-vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 0.5
-
-* LAUNCH CLOCK AND REPLICA PATH
-* 50 ohm drivers with 50 ps edges; stop is the launch clock delayed by each period's interval
-vstart start_source 0 pulse(0 {vdd} {launch0} {edge} {edge} {half-edge} {period})
-rstart start_source start 50
+* REPLICA PATH
+* 50 ohm driver with 50 ps edges; stop is the launch clock delayed by each period's interval
 vstop stop_source 0 pwl(0 0
 + {launch0+interval0} 0 {launch0+interval0+edge} {vdd}
 + {launch0+interval0+half} {vdd} {launch0+interval0+half+edge} 0
@@ -55,34 +56,16 @@ vstop stop_source 0 pwl(0 0
 + {launch0+8*period+interval7} 0 {launch0+8*period+interval7+edge} {vdd}
 + {launch0+8*period+interval7+half} {vdd} {launch0+8*period+interval7+half+edge} 0
 + {launch0+9*period+interval8} 0 {launch0+9*period+interval8+edge} {vdd}
-+ {launch0+9*period+interval8+half} {vdd} {launch0+9*period+interval8+half+edge} 0)
++ {launch0+9*period+interval8+half} {vdd} {launch0+9*period+interval8+half+edge} 0
++ {launch0+11*period+interval10} 0 {launch0+11*period+interval10+edge} {vdd}
++ {launch0+11*period+interval10+half} {vdd} {launch0+11*period+interval10+half+edge} 0)
 rstop stop_source stop 50
-
-* STATIC CONTROLS
-* arm rises after period 0's falling edges, while both inputs are low
-varm arm_source 0 pwl(0 0 {arm_rise} 0 {arm_rise+edge} {vdd})
-rarm arm_source arm 1k
-vtrim0 trim0_source 0 {trim_bit0*vdd}
-rtrim0 trim0_source trim0 1k
-vtrim1 trim1_source 0 {trim_bit1*vdd}
-rtrim1 trim1_source trim1 1k
-vtrim2 trim2_source 0 {trim_bit2*vdd}
-rtrim2 trim2_source trim2 1k
-
-* MACRO AND ITS CAPTURE REGISTERS
-xdut start stop arm trim0 trim1 trim2 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17
-+ q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41
-+ q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 done
-+ vdd 0 selkie_vernier
-xloads q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25
-+ q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49
-+ q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 vdd 0 capture_loads
-cw_done done 0 2f   $ route to the control logic, estimated
 
 .tran 20p {tstop}
 
 .control
 save i(vsupply) v(vdd_source) v(start) v(stop) v(done) v(xdut.start_line) v(xdut.stop_line)
+save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(late)
 let k = 1
 while k <= 63
   save v(q$&k) v(xdut.xarray.s$&k) v(xdut.xarray.p$&k)
@@ -146,6 +129,34 @@ while n <= 8
   echo
   echo "completion c$&n $&done_ps $&capture_ps"
   echo "release c$&n $&last_ps $&release_ps"
+  let n = n + 1
+end
+
+* CONTROL LOGIC OUTPUTS
+* The logic registers its result one cycle after the capture edge; it is read 2 ns after that.
+let n = 1
+while n <= 10
+  let read_at = launch0 + (n + 3)*period + 2e-9
+  * an unknown output (0.5 V) prints as x, which the post script rejects
+  let unknown = 0
+  let code = 0
+  let bit = 5
+  while bit >= 0
+    meas tran code_bit$&n$&bit find v(code$&bit) at=$&read_at
+    let unknown = unknown + (abs(code_bit$&n$&bit - 0.5) lt 0.25)
+    let code = 2*code + (code_bit$&n$&bit gt 0.5)
+    let bit = bit - 1
+  end
+  meas tran valid_at$&n find v(valid) at=$&read_at
+  meas tran late_at$&n find v(late) at=$&read_at
+  let unknown = unknown + (abs(valid_at$&n - 0.5) lt 0.25) + (abs(late_at$&n - 0.5) lt 0.25)
+  let valid_bit = valid_at$&n gt 0.5
+  let late_bit = late_at$&n gt 0.5
+  if unknown > 0
+    echo "logic c$&n x x x"
+  else
+    echo "logic c$&n $&code $&valid_bit $&late_bit"
+  end
   let n = n + 1
 end
 

@@ -422,38 +422,51 @@ First mismatch run
     transitions.
 
 Crossings
-  ``make crossings`` runs the conditioner, stability, startup, stage and array benches at slow
-  process hot at 1.89 V (ss, 105 C, res and cap high) and fast process cold at 1.71 V (ff, -20 C,
-  res and cap low), one at a time. ``--at vdd=1.89,temp=105`` is refused by signoff, so the target
-  passes two --at options. The first run (commit 9101eee with the array bench, schematic), with
-  two more points of ss with low passives and ff with high passives at their own corners' supply
-  and temperature:
+  ``make crossings`` runs the conditioner, stability, startup, stage and array benches one at a time
+  at four crossings of the supply and temperature ranges, each process keeping its own resistor and
+  capacitor corner: slow process hot at 1.89 V (slow_hot: ss, 105 C) and cold at 1.89 V (slow_high:
+  ss, -20 C), fast process cold at 1.71 V (fast_cold: ff, -20 C) and hot at 1.71 V (fast_low: ff,
+  105 C). ``--at vdd=1.89,temp=105`` is refused by signoff, so the target passes two --at options.
+  The first run, on the schematic of commit 9101eee before the repairs, put the mirror cascodes out
+  of saturation at three of four points (down to -114 mV). The run on the final circuit (commit
+  8c564b8, array extracted, ``signoff sim -j 1`` of each bench by hand) gave:
 
-  ===================== ============== ============== ============== ==============
-  figure                slow hot       fast cold      ss, R/C low    ff, R/C high
-  ===================== ============== ============== ============== ==============
-  conditioner (ps)      77.8 / 30.5    63.0 / 25.7
-  delay / edge
-  loop gain peak (dB)   -5.66          -5.56          -5.37          -5.90
-  startup settle (%)    0.0065         0.0028         0.0058         0.0019
-  least headroom (mV)   -114.4         41.1           -52.4          -112.9
-  stage t1 / t2 /       131.8 / 110.2  122.5 / 96.6
-  LSB (ps)              / 21.64        / 25.94
-  array LSB (ps)        21.04          25.80          20.07          25.22
-  array INL / DNL       0.68 / 0.21    0.76 / 0.11    0.88 / 0.21    0.44 / 0.06
+  ============================== ============== ============== ============== ==============
+  figure                         slow_hot       fast_cold      fast_low       slow_high
+  ============================== ============== ============== ============== ==============
+  least headroom (mV), device    33.3, xmcstop  158.6, xmpstop1 -49.0, xmcstop 119.6, xmpstop1
+  startup settle (%)             0.0013         0.0029         0.0014         not measured
+  loop gain peak (dB)            -5.66          -5.56          -5.55          -5.78
+  conditioner delay / edge (ps)  83.4 / 39.0    68.4 / 33.6    76.7 / 37.4    80.4 / 36.5
+  array LSB (ps), extracted      19.87          29.16          21.43          23.99
+  array INL / DNL from taps      0.31 / 0.05    0.07 / 0.05    0.22 / 0.04    0.11 / 0.06
   (LSB)
-  array power (mW)      1.78           1.24           1.25           2.12
-  ===================== ============== ============== ============== ==============
+  array power (mW)               1.60           1.20           1.42           1.42
+  ============================== ============== ============== ============== ==============
 
-  - The conditioner and stage benches first failed at both crossings with "Too few parameters
-    for subcircuit type line_reset_driver", because the driver had gained its hold input. They were
-    mended and the figures above come from the mended benches. Their column slices had also lost
-    the line decoupling when it moved into the array, which made t1 read 269-321 ps, and they now
-    instantiate it beside the bias chain.
-  - The mirror cascodes left saturation at three of the four points. The repaired mirror (finding
-    20) has not been run at the crossings yet.
-  - Every block kept working at both crossings, and no row bench's figure left its limit apart from
-    the headroom.
+  - The stop line's cascode (xmirror.xmcstop) leaves the headroom rule hot: 33.3 mV at slow_hot
+    against 50 mV, and -49.0 mV at fast_low against 0 mV, where it is in triode. At 105 C lowering
+    the supply from 1.89 V to 1.71 V costs it 131 mV, because the small stop diode sits at about
+    1.47 V and sets the cascode's drain high. The array still converts there (code 63, LSB 21.4 ps).
+    A wider stop diode or a lower cascode gate is the lever. It moves every row and was not tried in
+    this round, so the case stands in signoff/pending.
+  - The startup transient at slow_high stopped at 1.61 ns with "Timestep too small" at node
+    xbias.xcore.degen, so start-up there is not measured. The operating point was sound (I_ref
+    8.94 uA). Whether the cause is the bench's numerics or the circuit was not found; it stands in
+    signoff/pending.
+  - The array drew 1.60 mW at slow_hot. The power row holds at typical only.
+  - The stage bench's column slices carry no wire, so their LSBs (16.9 ps at slow_hot) are lower
+    bounds. The extracted array gave 19.9 ps there.
+
+Second mismatch run
+  Five samples of the array bench at tt_027C_1v80 on the final circuit (commit 8c564b8,
+  ``signoff sim -j 1 ... array --samples 5``, then scripts/mismatch_spread.py) gave a line LSB of
+  24.66 ps with a sigma of 5.13 ps (20.72 to 32.45 ps untrimmed), t1 136.1 +- 9.38 ps and t2
+  111.4 +- 5.04 ps. The column LSB about each sample's line spread by 1.62 ps rms over columns 2 to 63,
+  above the plan's 1.5 ps budget, with the largest at 2.89 ps (column 38). The worst tap INL and DNL
+  were 0.46 and 0.21 LSB, and every code was 63. The spread has roughly doubled since the first run,
+  mostly from the two single line diodes, whose ratio the trim must absorb part by part. The inl row
+  is judged on the model with the same five seeds.
 
 Run time
 --------

@@ -8,8 +8,8 @@ line reset. Findings 16 to 20 came from the review of the first landing, which p
 transients at tt_027C_1v80 and ss_n20C_1v71. Findings 21 to 25 came from a review of the new
 conversion window (finding 16's fix) by a reviewer who had no part in it, who worked cases through
 it by hand and with ``signoff sim`` on the schematic. The table keeps the case, its severity, what
-changed and the run that covers it. Rows marked "not yet built" name the part that will carry the
-cover. "The sign-off run" is the ``signoff run`` of both configurations named in the README.
+changed and the run that covers it. "The sign-off run" is the ``signoff run`` of both
+configurations named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +26,10 @@ cover. "The sign-off run" is the ``signoff run`` of both configurations named in
      - serious
      - done is the stop line's last tap, buffered. A conversion is valid only when done is low at
        the rising clock edge and high at the falling one. A missing or late stop sets late.
-     - transfer prints done_ns from the stop line. The logic bench cases (no stop edge,
-       T = 3 x full scale, T = 12 ns after mid-scale) are not yet built.
+     - transfer prints done_ns from the stop line, and its conversions c9 (no stop edge) and c10
+       (stop edge 14 ns after launch) must set late under the control logic, in the sign-off run.
+       The logic bench covers a missing stop edge, 3 x full scale and 14 ns intervals (row
+       logic_bench).
    * - 2
      - The start-up figure compared the bias current at 12 us with its own value at 20 us, so a bias
        that never starts read 0.02 %.
@@ -75,34 +77,36 @@ cover. "The sign-off run" is the ``signoff run`` of both configurations named in
      - moderate
      - The control logic owns the trim pins, applies a new code only while disarmed, and holds valid
        low for 32 cycles.
-     - not yet built (control logic and its bench).
+     - row logic_bench (trim changed while converting, during settling and while disarmed).
    * - 9
      - A glitch gives two stop edges in one cycle, and the arbiters before and after the point where
        the low gap dies take different edges.
      - moderate
      - None in the circuit. The stop input is a clock through logic, so a clean edge is the
        integrator's to provide.
-     - the datasheet's input requirements (not yet built).
+     - the datasheet's input requirements.
    * - 10
      - Once the array is extracted, a patch to its SPICE no longer moves the model, so an INL fault
        written that way cannot be caught.
      - moderate
      - The INL fault is a slip in a block that stays schematic, or a per-column slip in the layout
        script that only extraction sees.
-     - not yet built (model and layout step).
+     - the planted fault tests/faults/tap_probe_strap.patch (a strap on column 2's start tap, clean in
+       DRC and LVS) fails row inl_typical in the sign-off run.
    * - 11
      - With 2 ps per stage and 3 ps per arbiter of mismatch, 1.5-2.6 % of seed sets exceed the
        1.5 LSB INL row at ff_105C_1v89.
      - moderate
      - Sigma of each stage's LSB and of each arbiter's offset at most 1.5 ps, budgeted at each
        corner's LSB.
-     - inl row, five samples at each corner (not yet built: model step).
+     - row inl, five samples at each corner, in the sign-off run. The stretch row dnl shows the
+       arbiters' offset spread, which the design notes record.
    * - 12
      - The transistor benches counted ones in raw q, so capture, bubble correction and valid never saw
        transistor outputs, and a 1024-cycle hold-off would cost 20 us of transient.
      - moderate
      - The hold-off is a parameter, and the control runs in d_cosim inside transfer and agreement.
-     - function rows, once the control logic is in (not yet built).
+     - function rows (code, valid and late from the logic) and row agreement, in the sign-off run.
    * - 13
      - About 1,700 BSIM4 devices at 2-3 ps steps make an 8-conversion transient take 6-13 minutes, and
        the whole CI 135-225 CPU minutes.
@@ -137,7 +141,7 @@ cover. "The sign-off run" is the ``signoff run`` of both configurations named in
        done toggles once a conversion (design notes, conversion window). The stop line must still
        finish within the stop input's high time.
      - rows done_margin and line_margin (transfer, every corner, extracted array) and function at
-       ss_n20C_1v71, in the sign-off run. The late flag is not yet built (control logic).
+       ss_n20C_1v71, in the sign-off run. The late flag of conversions c9 and c10 in transfer.
    * - 17
      - range_ns was 63 x LSB from the taps and counted codes that arrive after the capture.
      - serious
@@ -182,7 +186,8 @@ cover. "The sign-off run" is the ``signoff run`` of both configurations named in
      - moderate
      - The capture timing in the design notes gives the hold window, and the control's flow script
        must constrain q with a minimum input delay from it.
-     - not yet built (control logic and its flow script).
+     - flow/constraint.sdc gives q and done a minimum input delay of 0.31 ns; row
+       flow_hold_slack in the sign-off run.
    * - 23
      - An interval of 12 ns or more (tt) gives code 0 with a done toggle before the capture, a valid
        underflow, and an edge later than about 13 ns toggles done inside the next window.
@@ -190,17 +195,18 @@ cover. "The sign-off run" is the ``signoff run`` of both configurations named in
      - None in the circuit. Intervals beyond the longest in the input requirements are outside the
        specification, as two stop edges are (finding 9). A flop clocked by stop tap 1 with the start
        input as data could mark them and is left to the control logic.
-     - the datasheet's input requirements (not yet built).
+     - the datasheet's input requirements (intervals below 10 ns); transfer's conversion c10 at
+       14 ns sets late.
    * - 24
      - Arm changes on the falling clock edge, but stop is then high for any T > 0, so disarming resets
        the stop line mid-conversion and flags late, and arming starts a stray stop edge.
      - minor
      - The control logic masks late for the conversion that is disarmed, and discards the first
        conversion after arm rises, as planned.
-     - not yet built (control logic and its bench).
+     - row logic_bench (enable toggled at odd times), and transfer's discarded first conversion.
    * - 25
      - The stop line's window is the stop input's high time. With 20 % of wiring on the schematic's
        8.1 ns traversal at ss, a stop pulse shorter than about 9.4 ns loses the last arbiters.
      - minor
      - The datasheet states the least stop high time, from line_margin_ns at ss_n20C_1v71.
-     - row line_margin; the datasheet (not yet built).
+     - row line_margin; the datasheet's least stop high time (9.3 ns).

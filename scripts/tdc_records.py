@@ -30,6 +30,7 @@ class Label:
     taps: dict = field(default_factory=dict)  # stage -> (start_ps, stop_ps)
     completion: tuple | None = None  # (done_ps, capture_ps) after the launch edge
     release: tuple | None = None  # (last_stop_tap_ps, stop_release_ps) after the launch edge
+    logic: tuple | None = None  # (code, valid, late) from the control logic
 
     def complete_taps(self, name, last=STAGES):
         missing = [stage for stage in range(last + 1) if stage not in self.taps]
@@ -84,6 +85,17 @@ def parse_times(words, where):
     return label, (number(first, where), number(second, where))
 
 
+def parse_logic(words, where):
+    if len(words) != 5:
+        raise RecordError(f"{where}: a logic record has 5 fields, found {len(words)}")
+    _, label, code, valid, late = words
+    if not code.isdigit() or int(code) > STAGES:
+        raise RecordError(f"{where}: code '{code}' is not 0 to {STAGES}")
+    if valid not in ("0", "1") or late not in ("0", "1"):
+        raise RecordError(f"{where}: valid and late must be 0 or 1")
+    return label, (int(code), valid == "1", late == "1")
+
+
 def read_records(path):
     """Return the log's labels, in order of first appearance."""
     try:
@@ -95,7 +107,7 @@ def read_records(path):
     labels = {}
     for line_number, line in enumerate(lines, 1):
         words = line.split()
-        if not words or words[0] not in ("conversion", "taps", "completion", "release"):
+        if not words or words[0] not in ("conversion", "taps", "completion", "release", "logic"):
             continue
         where = f"{path}:{line_number}"
 
@@ -105,6 +117,12 @@ def read_records(path):
             if entry.conversion is not None:
                 raise RecordError(f"{where}: a second conversion for label {conversion.label}")
             entry.conversion = conversion
+        elif words[0] == "logic":
+            label, outputs = parse_logic(words, where)
+            entry = labels.setdefault(label, Label())
+            if entry.logic is not None:
+                raise RecordError(f"{where}: a second logic record for label {label}")
+            entry.logic = outputs
         elif words[0] in ("completion", "release"):
             label, times = parse_times(words, where)
             entry = labels.setdefault(label, Label())
@@ -119,7 +137,7 @@ def read_records(path):
             entry.taps[stage] = (start, stop)
 
     if not labels:
-        raise RecordError(f"{path}: no conversion, taps, completion or release records")
+        raise RecordError(f"{path}: no conversion, taps, completion, release or logic records")
     return labels
 
 

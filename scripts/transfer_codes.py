@@ -17,8 +17,8 @@ def straight_line(conversions):
     return lambda interval: min(max(mean_code + slope * (interval - mean_interval), 0), STAGES)
 
 
-def failures(conversions):
-    """Failure kinds of each conversion, which must be sorted by interval."""
+def failures(conversions, outputs):
+    """Failure kinds of each conversion, which must be sorted by interval; outputs holds the logic's."""
     line = straight_line(conversions)
     kinds = {}
     largest = None  # largest code at a smaller interval
@@ -30,6 +30,11 @@ def failures(conversions):
             index += 1
 
         found = []
+        code, valid, late = outputs[conversion.label]
+        if not valid or late:
+            found.append("invalid")
+        elif code != conversion.code and not conversion.bubbled:
+            found.append("encoder")
         if conversion.bubbled:
             found.append("bubbled")
         if largest is not None and conversion.code < largest:
@@ -77,13 +82,29 @@ def figures(labels):
     lsb = taps["lsb_ps"]
     done_margin, line_margin, longest, latest_done = window(labels, conversions)
 
-    line, kinds = failures(conversions)
+    outputs = {}
+    for c in conversions:
+        if labels[c.label].logic is None:
+            raise RecordError(f"label {c.label}: no logic record")
+        outputs[c.label] = labels[c.label].logic
+    flagged = [name for name, entry in labels.items() if entry.logic and not entry.conversion]
+    if not flagged:
+        raise RecordError("no conversion that must set late (a logic record without a conversion)")
+
+    line, kinds = failures(conversions, outputs)
+    for name in flagged:
+        code, valid, late = labels[name].logic
+        kinds[name] = [] if late and not valid else ["not-late"]
     lines = []
     if line is None:
         lines.append("note: fewer than two intervals with 0 < code < 63, so no line is fitted "
                      "and every conversion counts as an error")
     for c in conversions:
-        lines.append(f"{c.label} {c.interval_ps:g} ps code {c.code} {' '.join(kinds[c.label]) or 'ok'}")
+        lines.append(f"{c.label} {c.interval_ps:g} ps code {c.code} logic {outputs[c.label][0]} "
+                     f"{' '.join(kinds[c.label]) or 'ok'}")
+    for name in flagged:
+        code, valid, late = labels[name].logic
+        lines.append(f"{name} late {int(late)} valid {int(valid)} {' '.join(kinds[name]) or 'ok'}")
 
     errors = sum(1 for found in kinds.values() if found)
     lines += [

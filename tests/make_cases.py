@@ -18,6 +18,12 @@ def taps(label, start0, t1, stop0, t2):
 def write(name, lines):
     (CASES / name).write_text('\n'.join([MARK] + [l for l in lines if l != MARK]) + '\n')
 
+def logic(label, code, valid=1, late=0):
+    return f"logic {label} {code} {valid} {late}"
+
+# the two conversions that must set late: no stop edge, and a stop edge past the window
+LATE_CASES = [logic('c9', 0, 0, 1), logic('c10', 0, 0, 1)]
+
 def window(label, interval, stop_line, capture, last, release):
     """completion and release records: done comes stop_line after the stop edge, the last tap `last` after it."""
     return [f"completion {label} {interval + stop_line:.1f} {capture:.1f}",
@@ -30,9 +36,10 @@ lines = CHATTER_HEAD[:]
 for i, (interval, code) in enumerate(clean, 1):
     lines.append(f"conversion c{i} {interval} {bits(code)}")
     lines += window(f"c{i}", interval, 9000 if i == 3 else 8000, 19900, 7900, 9500 if i == 2 else 10050)
+    lines.append(logic(f"c{i}", code))
     if i == 1:
         lines += taps('c1', 1000.0, 80.0, 1000.0, 56.0)
-lines += CHATTER_TAIL
+lines += LATE_CASES + CHATTER_TAIL
 write('transfer_clean.log', lines)
 
 # capture at the falling edge: the 1600 ps done is 200 ps late and the window is 1.4 ns, under 63 LSB;
@@ -41,7 +48,8 @@ lines = []
 for i, (interval, code) in enumerate(clean, 1):
     lines.append(f"conversion c{i} {interval} {bits(code)}")
     lines += window(f"c{i}", interval, 8500, 9900, 8400, 9300 if i == 8 else 10050)
-lines += taps('c5', 1000.0, 80.0, 1000.0, 56.0)
+    lines.append(logic(f"c{i}", code))
+lines += taps('c5', 1000.0, 80.0, 1000.0, 56.0) + LATE_CASES
 write('transfer_late.log', lines)
 
 faulty = [(-100, 0, None), (0, 2, None), (200, 10, None), (400, 21, 15), (600, 28, None), (610, 27, None),
@@ -53,14 +61,16 @@ for i in order:
     interval, code, hole = faulty[i]
     lines.append(f"conversion c{i + 1} {interval} {bits(code, hole)}")
     lines += window(f"c{i + 1}", interval, 8000, 19900, 7900, 10050)
-lines += taps('c2', 1000.0, 70.0, 1000.0, 56.0)
+    lines.append(logic(f"c{i + 1}", bits(code, hole).count('1')))
+lines += taps('c2', 1000.0, 70.0, 1000.0, 56.0) + [logic('c10', 0, 0, 1), logic('c11', 0, 0, 1)]
 write('transfer_faulty.log', lines)
 
 lines = [f"conversion c1 -100 {bits(0)}", f"conversion c2 0 {bits(0)}", f"conversion c3 1600 {bits(63)}"]
 lines += taps('c2', 1000.0, 80.0, 1000.0, 56.0)
-for i, interval in enumerate((-100, 0, 1600), 1):
+for i, (interval, code) in enumerate(((-100, 0), (0, 0), (1600, 63)), 1):
     lines += window(f"c{i}", interval, 8000, 19900, 7900, 10050)
-write('transfer_no_line.log', lines)
+    lines.append(logic(f"c{i}", code))
+write('transfer_no_line.log', lines + LATE_CASES)
 
 # array: columns 1-21 gain 27 ps and columns 22-63 gain 22.5 ps, so the mean LSB is 24 ps, the
 # transitions step by 1485 / 62 ps from column 1 to column 63, and column 21 lies 2.55 LSB above that line
@@ -104,6 +114,13 @@ write('transfer_no_zero.log', [l for l in clean_lines if not l.startswith('conve
 write('transfer_no_taps.log', [l for l in clean_lines if not l.startswith('taps ')])
 write('transfer_no_done.log', [l for l in clean_lines if not l.startswith('completion c5 ')])
 write('transfer_no_release.log', [l for l in clean_lines if not l.startswith('release c7 ')])
+# the logic: c3 not valid, c5 one code off the arbiters, c10 valid where it must set late
+logic_faults = {'logic c3 ': logic('c3', 10, 0, 0), 'logic c5 ': logic('c5', 28), 'logic c10 ': logic('c10', 0, 1, 0)}
+write('transfer_logic_faults.log', [next((new for old, new in logic_faults.items() if l.startswith(old)), l)
+                                    for l in clean_lines])
+write('transfer_no_logic.log', [l for l in clean_lines if not l.startswith('logic c4 ')])
+write('transfer_no_late_case.log', [l for l in clean_lines if not l.startswith(('logic c9 ', 'logic c10 '))])
+write('garbled_logic.log', [l if not l.startswith('logic c6 ') else 'logic c6 35 1' for l in clean_lines])
 write('garbled_done.log', [f"conversion c1 0 {bits(2)}", "completion c1 8000.0"])
 write('garbled_bits.log', [f"conversion c1 0 {bits(2)[:-1]}", f"conversion c2 200 {bits(10)}"])
 write('garbled_fields.log', [f"conversion c1 0 {bits(2)}", "taps c1 5 1400.00"])
@@ -140,3 +157,34 @@ lines = sample_taps(-1.0, -0.75, {40: 3, 41: -1, 42: -2})
 write('mismatch_garbled.log', [f"conversion c1 800 {bits(33)}"] + lines[:30] + [lines[30].rsplit(' ', 1)[0] + ' 3.2.1'] + lines[31:])
 write('mismatch_no_stage.log', [f"conversion c1 800 {bits(33)}"] + lines[:37] + lines[38:])
 write('mismatch_no_conversion.log', lines)
+
+# agreement: the transistors' codes, and the model's with its largest error last, first, or missing
+AGREEMENT = [(120, 4), (280, 11), (440, 17), (610, 24), (780, 31), (940, 38), (1110, 45), (1330, 54)]
+write('agreement_transistors.log', CHATTER_HEAD + [line for n, (interval, code) in enumerate(AGREEMENT, 1)
+                                                   for line in (f"conversion a{n} {interval} {bits(code)}", logic(f"a{n}", code))])
+
+def model_codes(name, changes, valid=None):
+    codes = [code + changes.get(n, 0) for n, (_, code) in enumerate(AGREEMENT, 1)]
+    write(name, ["VCD info: none"] + [logic(f"a{n}", code, 0 if n == valid else 1)
+                                      for n, code in enumerate(codes, 1)])
+
+model_codes('agreement_model_last.log', {2: 1, 8: 2})
+model_codes('agreement_model_first.log', {1: -2, 7: -1})
+model_codes('agreement_model_invalid.log', {}, valid=5)
+last_model = (CASES / 'agreement_model_last.log').read_text().splitlines()
+write('agreement_model_missing.log', [l for l in last_model if not l.startswith('logic a6 ')])
+write('agreement_model_garbled.log', [l if not l.startswith('logic a3 ') else 'logic a3 17 1' for l in last_model])
+
+# results table: inl's worst sample last at tt and first at ss, headroom's least value last at tt
+write_plain = lambda name, lines: (CASES / name).write_text('\n'.join(lines) + '\n')
+VALUES_HEAD = "row,where,value,unit,netlist"
+write_plain('results_values.csv', [VALUES_HEAD, "inl,tt_027C_1v80 sample 1,0.41,LSB,schematic",
+                                   "inl,tt_027C_1v80 sample 2,1.72,LSB,schematic",
+                                   "inl,ss_n20C_1v71 sample 1,0.93,LSB,schematic",
+                                   "inl,ss_n20C_1v71 sample 2,0.35,LSB,schematic",
+                                   "headroom,tt_027C_1v80,146.0,mV,schematic",
+                                   "headroom,ss_n20C_1v71,48.0,mV,schematic",
+                                   "lsb,ff_105C_1v89,21.6,ps,schematic"])
+write_plain('results_garbled.csv', [VALUES_HEAD, "inl,tt_027C_1v80 sample 1,0.4x,LSB,schematic"])
+write_plain('results_unknown_corner.csv', [VALUES_HEAD, "inl,nokit_corner,0.4,LSB,schematic"])
+write_plain('results_no_columns.csv', ["inl tt_027C_1v80 0.4"])

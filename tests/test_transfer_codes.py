@@ -21,9 +21,18 @@ def test_clean_transfer():
 def test_each_failure_kind_counts_once():
     result = run(CASES / "transfer_faulty.log")
     assert figures(result)["code_errors"] == 3
-    assert "c4 400 ps code 21 bubbled off-line" in result.stdout
-    assert "c6 610 ps code 27 non-monotonic" in result.stdout
-    assert "c8 1000 ps code 42 off-line" in result.stdout
+    assert "c4 400 ps code 21 logic 21 bubbled off-line" in result.stdout
+    assert "c6 610 ps code 27 logic 27 non-monotonic" in result.stdout
+    assert "c8 1000 ps code 42 logic 42 off-line" in result.stdout
+
+
+def test_logic_outputs_are_judged():
+    result = run(CASES / "transfer_logic_faults.log")
+    assert figures(result)["code_errors"] == 3
+    assert "c3 200 ps code 10 logic 10 invalid" in result.stdout
+    assert "c5 600 ps code 27 logic 28 encoder" in result.stdout
+    assert "c10 late 0 valid 1 not-late" in result.stdout
+    assert "c9 late 1 valid 0 ok" in result.stdout
 
 
 def test_taps_come_from_first_label_with_taps():
@@ -48,6 +57,9 @@ def test_no_line_makes_every_conversion_an_error():
     ("garbled_bits.log", "63 characters"),
     ("garbled_fields.log", "5 fields"),
     ("garbled_number.log", "not a number"),
+    ("transfer_no_logic.log", "no logic record"),
+    ("transfer_no_late_case.log", "must set late"),
+    ("garbled_logic.log", "5 fields"),
 ])
 def test_bad_input_fails(case, message):
     fails(run(CASES / case), message)

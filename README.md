@@ -28,6 +28,11 @@ The delay-line pair with its 63 arbiters is drawn as one unit array and signed o
 | `tspc_arbiter` | spice/tspc_arbiter.spice | positive-edge TSPC flip-flop, d from the start tap and ck from the stop tap |
 | `line_decoupling` | spice/line_decoupling.spice | MOS capacitors of the vbn and vbp_reset lines, drawn beside their rails |
 | `selkie_vernier` | spice/selkie_vernier.spice | top level, wiring only |
+| `selkie_vernier_ctrl` | rtl/selkie_vernier_ctrl.sv | conversion control: hold-off, arm and trim sequencing, capture, majority-of-three bubble correction and count of ones, valid and late |
+| `selkie_vernier_model` | model/selkie_vernier_model.sv | real-number model with one delay per stage and one offset per arbiter, read from the characterisation's parameter file |
+
+doc/datasheet.rst gives the pins, timing, input requirements, every row at every corner and the
+trim table.
 
 ## Results
 
@@ -96,11 +101,30 @@ which the transfer bench measures and the design notes explain.
 | Stop line reset | when the stop input falls; the stop edge must pass the last stage before then (line_margin_ns) |
 
 A conversion is complete when done differs between the edge that launched it and the edge that
-captures it. No change means a missing or late stop edge, which must set late and leave valid low.
+captures it. No change means a missing or late stop edge, which sets late and leaves valid low.
 The first conversion after arm rises is discarded, because the lines and their bias start from
 rest. Each input must carry one clean rising edge a cycle, the stop input must stay high until the
-stop edge has passed the last stage, and intervals must stay well inside the period (finding 23 of
+stop edge has passed the last stage, and intervals must stay below half the period (finding 23 of
 doc/design_review.rst).
+
+## Control logic and model
+
+selkie_vernier_ctrl registers q and done at the capture edge and presents code, valid and the flags
+one cycle later. It raises arm on the falling clock edge after a hold-off of 1024 cycles (a
+parameter) and applies a new trim code only while disarmed, with valid held low for 32 cycles. The
+conversion after one without its own done toggle is reported late as well, because a late stop edge
+can toggle done inside the next window. In the transfer and agreement benches the logic runs in
+Icarus inside ngspice (d_cosim) on the transistors' q and done, with a hold-off of one cycle, and
+the benches judge its code, valid and late. tb/ holds its self-checking testbench around the model
+and its reset test, and flow/ takes it through the kit's stock OpenROAD flow on sky130hd at the slow
+and fast corners with a 5 % derate.
+
+The model takes one delay for each stage of both lines, one offset for each arbiter and the two
+conditioner delays from model/characterise.py, which simulates the extracted array of the same
+corner and mismatch sample and a deck of 63 separate arbiters. The model bench then sweeps the model
+in Icarus at 64 intervals per LSB over the whole range and scripts/linearity.py gives the INL and
+DNL against an endpoint fit. The agreement bench compares the model's codes with the transistors'
+at eight intervals, both under the control logic.
 
 ## Layout
 
@@ -130,6 +154,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 runs the benches at the specification's corners and holds each figure to the locked limits in
 signoff/selkie_vernier.limits.toml and signoff/vernier_array.limits.toml. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the
-pending list. The project also needs ngspice, KLayout with its Python module, Magic and Netgen,
-and the sky130A kit under $PDK_ROOT, which the machine provides, and make, patch and pytest, which
+pending list. The project also needs ngspice with its d_cosim code model for Icarus, Icarus
+Verilog, KLayout with its Python module, Magic, Netgen, OpenROAD-flow-scripts under $FLOW_HOME and
+the sky130A kit under $PDK_ROOT, which the machine provides, and make, patch and pytest, which
 .ci/run installs.
