@@ -468,6 +468,103 @@ Second mismatch run
   mostly from the two single line diodes, whose ratio the trim must absorb part by part. The inl row
   is judged on the model with the same five seeds.
 
+Model
+-----
+
+Arbiter deck too slow
+  The first arbiter deck searched the 63 offsets with alterparam and reset, and every run repeated
+  the gmin stepping and the parse, 44 s a run and 7.5 minutes in all. It now writes the settled
+  state once and alters the clock sources between runs that start from it (uic), about 7 s a run.
+
+Offset outside the search
+  With the planted probe strap on column 2, arbiter 2's offset moved beyond the first search range
+  of +-60 ps and the bench stopped with an error, which is no catch. The search now spans +-160 ps,
+  and an offset beyond it is taken at the bound with a printed note.
+
+Records read as node names
+  Log records named like the node done were picked up from the operating-point table. They now have
+  names of their own.
+
+Looser time step
+  tran 50p with trtol=1 was no faster and moved the column LSBs by 0.83 ps rms, so the decks keep
+  20 ps.
+
+Model sweep slow
+  The model summed the start delays again at every arbiter decision, and a sweep took about 50 s.
+  It now keeps the running sums, computed once after the parameter file is read.
+
+INL with mismatch over its limit at the slow corner
+  In the clean-clone sign-off run of commit 8da51a0 the model's INL with mismatch read 0.79 to
+  1.05 LSB over the five samples at tt_027C_1v80, but 1.62, 2.74, 1.99, 0.91 and 1.98 LSB at
+  ss_n20C_1v71, against 1.5. A first run of commit da62da5, stopped after its first sample at ss,
+  had shown the same 1.62 LSB. This is the first recorded attempt at the inl row, which now stands
+  in signoff/pending. At the cold, slow corner the same Vth mismatch is a larger share of each
+  device's overdrive. The levers are the arbiters' offset spread (sigma about 6 ps at tt, from the
+  minimum-size data devices of the TSPC input stage) and the column LSB spread (1.6 ps rms at tt),
+  each to be brought under the plan's 1.5 ps at each corner's LSB.
+
+DNL with mismatch
+  The same run gave DNLs of 0.72 to 1.24 LSB at tt against the stretch row's 0.5 LSB. The spread of
+  the arbiters' offsets dominates here too. Larger data devices in the arbiter would be the fix,
+  which was not tried in this round.
+
+LSB spread with mismatch
+  Its tt samples gave a model LSB of 20.8 to 32.4 ps against 23.9 ps without mismatch, a gain error
+  that moves with the ratio of the two line currents and that the trim must absorb part by part.
+  The lsb row is judged without mismatch at the typical code, as the specification sets it.
+
+LSB over temperature
+  On the schematic array at tt the LSB was 20.2 ps at -20 C, 18.4 ps at 27 C and 16.9 ps at 105 C
+  (``signoff sim ... tempco`` on the working tree before commit da62da5), a spread of 17.8 % against
+  the stretch row's 15 %. No fix was tried.
+
+Control logic
+-------------
+
+Result after a late conversion
+  The first control discarded the conversion after a late one, with valid and late both low, so
+  that a late stop edge toggling done inside the next window could not pass as a result. A stop edge
+  that stayed missing then gave late only every second cycle, and the transfer bench's two late
+  cases in a row (no stop edge, then a stop edge 14 ns after launch) gave late and then nothing. The
+  conversion after one without its own done toggle now reports late, so every counted conversion
+  gives exactly one of valid and late, and a missing stop edge gives late every cycle.
+
+Reset seen by Icarus inside ngspice
+  In the transfer deck the control's registers stayed unknown, because rst_n was low from time zero
+  and an asynchronous reset acts only on its falling edge in simulation. The decks now drive a reset
+  pulse (high, low from 0.2 ns to 1 ns, high), as a power-on reset does.
+
+Time unit of the co-simulation
+  Without a timescale in the RTL, Icarus ran the control in seconds inside ngspice and arm never
+  rose. rtl/selkie_vernier_ctrl.sv now sets 1 ns / 1 ps. d_cosim also delays its outputs by 1 ns
+  unless told otherwise, and the decks give 350 ps, about the clock-to-q of a sky130_fd_sc_hd
+  flip-flop.
+
+Vector ports in the co-simulation
+  With the control's 63-bit q port on d_cosim the transfer deck read valid and late correctly but
+  an unknown code, because the code became unknown as soon as some bits of q changed. A short deck
+  with q bits driven from two sources showed the same. tb/selkie_vernier_ctrl_cosim.sv now wraps the
+  control with one-bit ports only, in the order of the bridges.
+
+Trim pins in the operating point
+  With the trim pins driven by the logic, the operating point saw them low, before the logic's
+  reset, and the start bias was still settling at the last conversion. The transfer deck read an
+  LSB of 26.3 ps instead of 24.0 ps at tt_027C_1v80. The trim pins now hold the typical code from
+  static sources in the transfer and agreement decks, the code that the logic's trim register takes
+  at reset, and the logic's own trim output is observed only.
+
+String parameter of the model
+  Icarus 13 refused to pass a string parameter from a module that declares it as a string ("Unable
+  to bind variable"), so the model's PARAMETERS and the agreement testbench's parameter file are
+  untyped parameters.
+
+Agreement at its limit
+  Under the control logic at tt_027C_1v80 the transistors gave codes 5, 11, 17, 24, 32, 38, 45 and
+  55 at the agreement bench's eight intervals and the model 4, 10, 17, 24, 31, 38, 45 and 54, a
+  largest difference of 1 LSB against the limit of 1 (agreement bench in the clean-clone run of
+  commit 8da51a0). The model's transitions lie about half an LSB late. Its arbiter offset comes from
+  separate copies of the arbiter (+15.5 ps at tt), which is the first suspect.
+
 Run time
 --------
 
@@ -478,6 +575,13 @@ at once. With ``.option klu`` in every transient deck, the clean-clone run of co
 1,275-1,330 s for each transfer run, 861-936 s for each droop run and 110-190 s for each startup run,
 with six runs sharing the machine. The bench limits (45, 30 and 10 minutes) come from these runs.
 The macro's sign-off took 1,364 s for its rows and 199 s for the planted start-up fault.
+
+With the control logic in d_cosim, two more conversions and the model in, the clean-clone run of
+commit 8da51a0 took 1,771-1,884 s for each transfer run, 848-888 s for each droop run, 379-462 s
+for each of the sixteen model runs, 528 s for the tempco run and 1,880 s for the agreement run,
+again six at a time. The whole CI took 85 minutes against the 30 that the plan aims at. A
+planted fault reruns every corner and sample of its row, so the INL fault is aimed at the one-run
+row inl_typical rather than at row inl with its fifteen runs.
 
 The notes below are from the first landing, on the schematic with the default solver.
 

@@ -99,8 +99,10 @@ configurations named in the README.
      - moderate
      - Sigma of each stage's LSB and of each arbiter's offset at most 1.5 ps, budgeted at each
        corner's LSB.
-     - row inl, five samples at each corner, in the sign-off run. The stretch row dnl shows the
-       arbiters' offset spread, which the design notes record.
+     - row inl, five samples at each corner, in the sign-off run, where it is open: four of five
+       samples at ss_n20C_1v71 exceed 1.5 LSB (2.74 at worst), because the arbiters' offset spread
+       and the column spread exceed the 1.5 ps budget (design notes, model). The stretch row dnl
+       shows the same spread.
    * - 12
      - The transistor benches counted ones in raw q, so capture, bubble correction and valid never saw
        transistor outputs, and a 1024-cycle hold-off would cost 20 us of transient.

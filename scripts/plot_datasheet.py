@@ -38,7 +38,7 @@ def plot_transfer(spec, output):
     folder = runs(spec, "model", CORNERS[0])[0]
     points, _ = sweep_levels(folder)
     axes.step([p[0] / 1000 for p in points], [p[1] for p in points], where="mid", color="tab:blue",
-              linewidth=1, label=f"model, {CORNERS[0]} ({folder.name})")
+              linewidth=1, label=f"model, run {folder.name}")
     for corner in CORNERS:
         labels = read_records(runs(spec, "transfer", corner)[0] / "run.log")
         measured = [(entry.conversion.interval_ps, entry.logic[0]) for entry in labels.values()

@@ -1,0 +1,174 @@
+Selkie-Vernier datasheet
+========================
+
+Selkie-Vernier is a 6-bit vernier time-to-digital converter for a processor core's timing-slack
+monitor on sky130A at 1.8 V. It measures the interval between the launch clock (start) and the
+same clock after a replica critical path (stop), once every 20 ns, and returns a 63-bit
+thermometer code with a done flag. The conversion control selkie_vernier_ctrl turns the code into
+a 6-bit binary result with valid, underflow, overflow and late flags.
+
+A slow start line and a fast stop line of 63 current-starved stages each set the LSB as the
+difference of their stage delays (t1 - t2, about 24 ps). Both lines take their starving currents
+from one constant-gm bias through a cascoded mirror with three trim bits on the start line. Each
+of the 63 TSPC arbiters compares a start tap with the stop tap of the same column, so q_k is set
+when the start edge is more than k LSB ahead of the stop edge. The two lines and their arbiters
+are drawn as one array.
+
+Pins
+----
+
+Macro (spice/selkie_vernier.spice):
+
+============= ========= ===================================================================
+Pin           Direction Function
+============= ========= ===================================================================
+start         in        launch clock, whose rising edge starts a conversion
+stop          in        replica path output, whose rising edge ends the interval
+arm           in        gates both inputs, and low keeps both lines idle and reset
+trim0..trim2  in        static trim code of the start line current (code 4 is typical)
+q1..q63       out       thermometer code, q_k set when the interval exceeds about k LSB
+done          out       toggles once each time a stop edge has passed all 63 arbiters
+vdd, vss      supply    1.71 to 1.89 V
+============= ========= ===================================================================
+
+Conversion control (rtl/selkie_vernier_ctrl.sv), clocked by the launch clock:
+
+=================== ========= ==============================================================
+Port                Direction Function
+=================== ========= ==============================================================
+clk                 in        launch clock, the same net as the macro's start
+rst_n               in        asynchronous reset, active low
+enable              in        conversions wanted, which arm follows after the hold-off
+trim_in[2:0]        in        requested trim code, applied only while disarmed
+q[62:0], done       in        the macro's outputs (q[0] is q1)
+arm                 out       to the macro, changed on the falling clock edge
+trim[2:0]           out       to the macro's trim pins
+code[5:0]           out       corrected count of ones, held until the next valid result
+valid               out       one cycle per completed conversion
+underflow, overflow out       with valid, for code 0 and code 63
+late                out       one cycle for a conversion whose stop edge was missing or late
+=================== ========= ==============================================================
+
+Parameters: HOLD_OFF (1024 cycles, 20.5 us, covers the bias start-up), TRIM_SETTLE (32 cycles) and
+TRIM_RESET (4).
+
+Timing
+------
+
+A conversion starts at a rising launch edge. The control registers q and done on the next rising
+edge, 20 ns later, and presents the result one cycle after that, two edges after the launch.
+
+===================================== ======================================================
+Event                                 When
+===================================== ======================================================
+start line released                   by the start input's rising edge alone
+stop line released                    by the stop input's rising edge alone
+q and done settled                    at most 12.2 ns after the launch edge for intervals up
+                                      to 2.6 ns (ss_n20C_1v71, extracted)
+capture of q and done                 next rising launch edge
+q held after the capture edge         until the next stop edge clocks arbiter 1, at the
+                                      earliest 0.31 ns after the launch edge (ff_105C_1v89,
+                                      T = -0.1 ns), which the flow's minimum input delay holds
+start line reset                      once both inputs are low
+stop line reset                       when the stop input falls
+result (code, valid, flags)           one cycle after the capture edge
+===================================== ======================================================
+
+A conversion is complete when done differs between the edge that launched it and the edge that
+captures it. The control then asserts valid with the code. Without a change it asserts late and
+leaves valid low. A late stop edge can toggle done inside the next window, so the conversion after
+one without its own done toggle is reported late as well. The first conversion after arm rises and
+the conversion during which arm falls give neither valid nor late.
+
+Input requirements
+~~~~~~~~~~~~~~~~~~
+
+- Each input carries one clean rising edge a cycle. Two stop edges in one cycle are outside the
+  specification.
+- The stop input must stay high until the stop edge has passed the last stage. At
+  ss_n20C_1v71 the extracted stop line took 8.74 ns from the stop edge to its last tap (line_margin
+  of 1.26 ns in a 10 ns high time), so the stop input must stay high for at least 9.3 ns, which
+  keeps the 0.5 ns of row line_margin.
+- Intervals must stay below 10 ns (half the period). A stop edge that rises after the start input
+  has fallen finds the start line reset and reads code 0. Between about 10 ns and 12 ns this is a
+  valid underflow that the logic cannot tell apart (finding 23 of the design review), and later
+  edges set late.
+- arm changes only through the control, on the falling clock edge.
+
+Results
+-------
+
+Every figure below comes from one ``bash .ci/run`` in a clean clone of commit 8da51a0
+(``signoff run`` on both configurations). The transistor rows simulate the drawn array extracted
+with capacitance only, with the conditioners, bias and mirror on their schematics with estimated
+wire loads. The model rows come from the model characterised at the same corner and mismatch
+sample. A row with samples shows the worst of its five fixed-seed mismatch samples.
+
+.. include:: results_table.rst
+
+Open items stand in signoff/pending. Beyond the rows, the crossings of the supply and temperature
+ranges put the stop line's mirror cascode out of saturation hot at 1.71 V (-49 mV of VDS - VDS,sat
+at ff, 105 C), although the array still converts there, and the LSB with mismatch spreads by a
+sigma of 5.1 ps at tt before trim (design notes, "Mismatch and crossings").
+
+Trim
+----
+
+The trim bits add mirror units to the start line (1, 2 and 4 units on 49), so a higher code speeds
+the start line and lowers the LSB. The table gives the LSB of the extracted array at
+tt_027C_1v80 from the array bench (``signoff sim ... array --at trim_code=N``, one conversion at
+2.6 ns, circuits of commit 8c564b8).
+
+==== ======== ====
+Code LSB (ps) Note
+==== ======== ====
+0    29.68
+1    28.17
+2    26.60
+3    25.08
+4    23.94    typical code (array_lsb in the sign-off run)
+5    22.64
+6    21.38
+7    20.19
+==== ======== ====
+
+One step moves the LSB by about 1.4 ps, so the trim spans about -3.8 ps and +5.7 ps around the
+typical code. That covers corners but not the full mismatch spread of the line LSB (20.7 to 32.5 ps
+over five samples at tt), whose main source is the single diode of each line in the mirror. The
+control applies a new code only while disarmed and holds valid low for 32 cycles after it.
+
+Power
+-----
+
+At 50 MHz the macro draws 1.448 mW at tt_027C_1v80 (row power, at most 1.5 mW), 1.224 mW at
+ss_n20C_1v71 and 1.927 mW at ff_105C_1v89, averaged over the eight conversions of the transfer
+bench. The bias and mirror take 275 uW of it at tt (212 and 352 uW at ss and ff), from the startup
+bench's operating point with the array on a supply branch of its own. The rest is the switching of
+the two lines, the arbiters and the line reset drivers. The control logic is not included.
+
+Plots
+-----
+
+The curves are drawn by ``make plots`` (scripts/plot_datasheet.py) from the same run.
+
+.. image:: datasheet_transfer.png
+
+Transfer curve: the model at tt_027C_1v80 (first mismatch sample) and the transistors' codes under
+the control logic at the transfer bench's intervals at every corner.
+
+.. image:: datasheet_linearity.png
+
+INL and DNL of the model for every mismatch sample at every corner, with the specification's INL
+limit and the stretch DNL limit.
+
+.. image:: datasheet_lsb.png
+
+LSB at the three corners on the extracted array, and over temperature on the schematic at tt.
+
+.. image:: datasheet_droop.png
+
+Shift of the mid-scale code under a 90 mV droop with a 1 ns edge, for the three droop instants.
+
+.. image:: vernier_array_layout.png
+
+The drawn array (layout/vernier_array.py).
