@@ -49,6 +49,8 @@ def intervals():
 
 
 def run(folder, header, netlist):
+    # read before the half-hour transient, so that a deck without its intervals fails at once
+    model_intervals = intervals()
     parameters = folder / "typical_parameters.txt"
     step([sys.executable, ROOT / "model" / "characterise.py", "--parameters", parameters], folder,
          "characterise.log")
@@ -66,7 +68,7 @@ def run(folder, header, netlist):
     step(["iverilog", "-g2012", f'-Pagreement_tb.PARAMETER_FILE="{parameters}"',
           f"-Pagreement_tb.HOLD_OFF={HOLD_OFF}", "-s", "agreement_tb", "-o", "agreement_model.vvp",
           *MODEL, *RTL], folder, "model_build.log")
-    model_log = step(["vvp", "-n", "agreement_model.vvp", *intervals()], folder, "model.log")
+    model_log = step(["vvp", "-n", "agreement_model.vvp", *model_intervals], folder, "model.log")
 
     compare = subprocess.run([sys.executable, ROOT / "scripts" / "agreement_codes.py", transistor_log,
                               model_log], capture_output=True, text=True)
