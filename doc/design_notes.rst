@@ -487,7 +487,10 @@ Records read as node names
 
 Looser time step
   tran 50p with trtol=1 was no faster and moved the column LSBs by 0.83 ps rms, so the decks keep
-  20 ps.
+  20 ps. A 200 ps step limit in the transfer deck (tran 20p 265n 0 200p) at tt_027C_1v80 took 32
+  minutes against 41 with the 20 ps limit, both with the wider arbiters and sharing the machine,
+  but it moved the LSB from 23.93 to 23.75 ps and the tap INL from 0.19 to 0.31 LSB, so the
+  transfer deck keeps the 20 ps limit too.
 
 Model sweep slow
   The model summed the start delays again at every arbiter decision, and a sweep took about 50 s.
@@ -497,11 +500,43 @@ INL with mismatch over its limit at the slow corner
   In the clean-clone sign-off run of commit 8da51a0 the model's INL with mismatch read 0.79 to
   1.05 LSB over the five samples at tt_027C_1v80, but 1.62, 2.74, 1.99, 0.91 and 1.98 LSB at
   ss_n20C_1v71, against 1.5. A first run of commit da62da5, stopped after its first sample at ss,
-  had shown the same 1.62 LSB. This is the first recorded attempt at the inl row, which now stands
+  had shown the same 1.62 LSB. This was the first recorded attempt at the inl row, which then stood
   in signoff/pending. At the cold, slow corner the same Vth mismatch is a larger share of each
   device's overdrive. The levers are the arbiters' offset spread (sigma about 6 ps at tt, from the
   minimum-size data devices of the TSPC input stage) and the column LSB spread (1.6 ps rms at tt),
   each to be brought under the plan's 1.5 ps at each corner's LSB.
+
+Stop line held up by negative offsets
+  The model's stop line waited at every arbiter with a negative offset until that arbiter had
+  decided, so each such offset delayed every later stop tap. At ss_n20C_1v71 the offsets centre
+  near zero and about half of them are negative, which shrank the model's full scale (sample 2
+  gave 1.097 ns against 1.236 ns from its own stage delays) and bent its transfer curve. The
+  arbiter now reads its start tap ahead of its stop tap by the offset, and the stop line keeps its
+  own timing. The release that decides that read lies a whole start tap delay back, so it is known
+  by then. Rerun on the parameter files of the clean-clone run of commit 8da51a0, the INLs at
+  ss_n20C_1v71 became 1.219, 1.067, 1.558, 0.866 and 1.186 LSB, and those at tt_027C_1v80 and
+  ff_105C_1v89 moved by at most 0.03 LSB. Sample 3 at the slow corner still missed the row.
+
+Wider arbiter devices
+  With the model corrected, sample 3 at ss_n20C_1v71 still read 1.558 LSB. There the arbiters'
+  offsets spread by 6.6 to 9.6 ps sigma over the five samples, and alone they gave 0.89 to 1.24 LSB
+  of INL. Three wider arbiters were drawn, each clean in DRC and LVS with its dummy loads resized
+  to match, and run with ``signoff sim`` at ss_n20C_1v71 with five samples and at tt_027C_1v80
+  for the transfer bench:
+
+  - Every input and precharge device at twice its width gave an offset sigma of 3.3 to 3.8 ps and
+    INLs of 0.62 to 1.13 LSB (the fifth sample was ended by the kernel for lack of memory), but
+    1.553 mW against the power row's 1.5 mW, and the heavier stop taps took 0.6 ns off the
+    stop-line margin at tt.
+  - The same with the data NMOS at its old size gave INLs of 0.63 to 1.02 LSB, but 1.506 mW.
+  - Only the precharge stage (xmpclock2, xmneval and xmnclock2) at twice its width gave an offset
+    sigma of 3.6 to 4.3 ps, INLs of 0.78, 1.41, 0.98, 1.06 and 0.78 LSB, 1.479 mW and 2.65 ns of
+    stop-line margin at tt. This arbiter is kept.
+
+  The wider evaluation path discharges n2 sooner, so the data edge must lead by more and the mean
+  offset at ss_n20C_1v71 rose from about 0 to +38.5 ps. That moves every transition alike and
+  leaves the INL alone. The done toggle keeps the narrower flop (tspc_toggle), because the layout
+  script found no routing for the wider one in the array's end slice.
 
 DNL with mismatch
   The same run gave DNLs of 0.72 to 1.24 LSB at tt against the stretch row's 0.5 LSB. The spread of

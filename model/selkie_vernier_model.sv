@@ -65,6 +65,8 @@ module selkie_vernier_model #(
 
     start_sum[0] = 0.0;
     for (int k = 1; k <= STAGES; k++) start_sum[k] = start_sum[k-1] + start_delay[k];
+    for (int k = 1; k <= STAGES; k++)
+      if (-offset[k] >= start_sum[k]) $fatal(1, "arbiter %0d offset %.1f ps reaches past its start tap", k, offset[k]);
   end
 
   // CONDITIONERS
@@ -131,15 +133,16 @@ module selkie_vernier_model #(
     done = 1'b0;
   end
 
+  // An arbiter with a negative offset reads its start tap slightly ahead of its stop tap. The
+  // release that decides it lies a whole start tap delay back, so it is already known, and the
+  // stop line keeps its own timing.
   task automatic walk_stop_line();
     int resets;
-    real late;
     resets = stop_resets;
     for (int k = 1; k <= STAGES; k++) begin
       #(stop_delay[k]);
       if (stop_resets != resets) return;
-      late = (offset[k] < 0.0) ? -offset[k] : 0.0;
-      #(late) q[k-1] = start_tap_set(k, $realtime - late - offset[k]);
+      q[k-1] = start_tap_set(k, $realtime - offset[k]);
     end
     #(done_delay) done = !done;
   endtask

@@ -48,21 +48,41 @@ def intervals():
     return [f"+interval{n}={found[str(n)]}" for n in range(1, 9)]
 
 
+def characterisation(folder, parameters):
+    """The model's characterisation, started in a folder of its own beside the transistor run."""
+    folder.mkdir(exist_ok=True)
+    log = open(folder / "characterise.log", "w")
+    command = [sys.executable, ROOT / "model" / "characterise.py", "--parameters", parameters]
+    process = subprocess.Popen(command, cwd=folder, env={**os.environ, "SIGNOFF_DIR": str(folder)}, stdout=log,
+                               stderr=subprocess.STDOUT)
+    log.close()
+    return process
+
+
 def run(folder, header, netlist):
     # read before the half-hour transient, so that a deck without its intervals fails at once
     model_intervals = intervals()
     parameters = folder / "typical_parameters.txt"
-    step([sys.executable, ROOT / "model" / "characterise.py", "--parameters", parameters], folder,
-         "characterise.log")
 
-    # TRANSISTORS UNDER THE CONTROL LOGIC
-    step(["iverilog", "-g2012", "-s", "selkie_vernier_ctrl_cosim", f"-Pselkie_vernier_ctrl_cosim.HOLD_OFF={HOLD_OFF}",
-          "-o", "selkie_vernier_ctrl.vvp", COSIM, *RTL], folder, "cosim_build.log")
-    (folder / "agreement.sp").write_text(deck_text(header, netlist))
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    transistor_log = step(["ngspice", "-b", "agreement.sp"], folder, "agreement.log")
-    if re.search(r"(?m)^(Error|.*fatal)", transistor_log.read_text()):
-        raise BenchError(f"ngspice reported an error; see {transistor_log}")
+    # The characterisation runs beside the transistor run, which takes about three times as long,
+    # so the bench takes about as long as that run alone.
+    characterise = characterisation(folder / "characterisation", parameters)
+    try:
+        # TRANSISTORS UNDER THE CONTROL LOGIC
+        step(["iverilog", "-g2012", "-s", "selkie_vernier_ctrl_cosim", f"-Pselkie_vernier_ctrl_cosim.HOLD_OFF={HOLD_OFF}",
+              "-o", "selkie_vernier_ctrl.vvp", COSIM, *RTL], folder, "cosim_build.log")
+        (folder / "agreement.sp").write_text(deck_text(header, netlist))
+        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        transistor_log = step(["ngspice", "-b", "agreement.sp"], folder, "agreement.log")
+        if re.search(r"(?m)^(Error|.*fatal)", transistor_log.read_text()):
+            raise BenchError(f"ngspice reported an error; see {transistor_log}")
+    except BenchError:
+        characterise.kill()
+        characterise.wait()
+        raise
+    if characterise.wait() != 0:
+        raise BenchError(f"model/characterise.py failed with {characterise.returncode}; see "
+                         f"{folder / 'characterisation' / 'characterise.log'}")
 
     # MODEL UNDER THE SAME LOGIC
     step(["iverilog", "-g2012", f'-Pagreement_tb.PARAMETER_FILE="{parameters}"',
@@ -79,7 +99,7 @@ def run(folder, header, netlist):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         print(f"error: {missing} is not set; run this bench through signoff", file=sys.stderr)

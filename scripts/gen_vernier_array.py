@@ -78,7 +78,7 @@ def line_ends():
         "* fall again with the stop line's reset, before the next launch edge captures q.",
         *inverter("done1", f"p{last}", "done_b", 1, 0.5),
         *inverter("done2", "done_b", "done_clock", 2, 1),
-        "xdoneflop done_next done_clock done vdd vss tspc_arbiter",
+        "xdoneflop done_next done_clock done vdd vss tspc_toggle",
         *inverter("donenext", "done", "done_next", 0.84, 0.42),
         "",
         "* DUMMY DONE BUFFER",
