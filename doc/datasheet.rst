@@ -117,22 +117,22 @@ Trim
 The trim bits add mirror units to the start line (1, 2 and 4 units on 49), so a higher code speeds
 the start line and lowers the LSB. The table gives the LSB of the extracted array at
 tt_027C_1v80 from the array bench (``signoff sim ... array --at trim_code=N``, one conversion at
-2.6 ns, circuits of commit 8c564b8).
+2.6 ns, circuits of commit ea2f21f).
 
 ==== ======== ====
 Code LSB (ps) Note
 ==== ======== ====
-0    29.68
-1    28.17
-2    26.60
-3    25.08
-4    23.94    typical code (array_lsb in the sign-off run)
-5    22.64
-6    21.38
-7    20.19
+0    29.49
+1    28.11
+2    26.62
+3    25.22
+4    23.87    typical code
+5    22.58
+6    21.32
+7    20.12
 ==== ======== ====
 
-One step moves the LSB by about 1.4 ps, so the trim spans about -3.8 ps and +5.7 ps around the
+One step moves the LSB by about 1.4 ps, so the trim spans about -3.8 ps and +5.6 ps around the
 typical code. That covers corners but not the full mismatch spread of the line LSB (20.7 to 32.5 ps
 over five samples at tt), whose main source is the single diode of each line in the mirror. The
 control applies a new code only while disarmed and holds valid low for 32 cycles after it.
