@@ -63,12 +63,13 @@ Event                                 When
 ===================================== ======================================================
 start line released                   by the start input's rising edge alone
 stop line released                    by the stop input's rising edge alone
-q and done settled                    at most 12.2 ns after the launch edge for intervals up
+q and done settled                    at most 12.6 ns after the launch edge for intervals up
                                       to 2.6 ns (ss_n20C_1v71, extracted)
 capture of q and done                 next rising launch edge
 q held after the capture edge         until the next stop edge clocks arbiter 1, at the
                                       earliest 0.31 ns after the launch edge (ff_105C_1v89,
-                                      T = -0.1 ns), which the flow's minimum input delay holds
+                                      T = -0.1 ns, commit 264b48f), which the flow's minimum
+                                      input delay holds
 start line reset                      once both inputs are low
 stop line reset                       when the stop input falls
 result (code, valid, flags)           one cycle after the capture edge
@@ -86,8 +87,8 @@ Input requirements
 - Each input carries one clean rising edge a cycle. Two stop edges in one cycle are outside the
   specification.
 - The stop input must stay high until the stop edge has passed the last stage. At
-  ss_n20C_1v71 the extracted stop line took 8.74 ns from the stop edge to its last tap (line_margin
-  of 1.26 ns in a 10 ns high time), so the stop input must stay high for at least 9.3 ns, which
+  ss_n20C_1v71 the extracted stop line took 9.00 ns from the stop edge to its last tap (line_margin
+  of 1.00 ns in a 10 ns high time), so the stop input must stay high for at least 9.5 ns, which
   keeps the 0.5 ns of row line_margin.
 - Intervals must stay below 10 ns (half the period). A stop edge that rises after the start input
   has fallen finds the start line reset and reads code 0. Between about 10 ns and 12 ns this is a
@@ -98,18 +99,21 @@ Input requirements
 Results
 -------
 
-Every figure below comes from one ``bash .ci/run`` in a clean clone of commit 8da51a0
+Every figure below comes from one ``bash .ci/run`` in a clean clone of commit f9a6cf0
 (``signoff run`` on both configurations). The transistor rows simulate the drawn array extracted
 with capacitance only, with the conditioners, bias and mirror on their schematics with estimated
 wire loads. The model rows come from the model characterised at the same corner and mismatch
-sample. A row with samples shows the worst of its five fixed-seed mismatch samples.
+sample. A row with samples shows the worst of its five fixed-seed mismatch samples. Both
+configurations ended SIGNOFF PASS: every row is met, and the two stretch rows (dnl and
+lsb_tempco), which gate nothing, are missed and printed as unmet.
 
 .. include:: results_table.rst
 
 Open items stand in signoff/pending. Beyond the rows, the crossings of the supply and temperature
 ranges put the stop line's mirror cascode out of saturation hot at 1.71 V (-49 mV of VDS - VDS,sat
 at ff, 105 C), although the array still converts there, and the LSB with mismatch spreads by a
-sigma of 5.1 ps at tt before trim (design notes, "Mismatch and crossings").
+sigma of 5.1 ps at tt before trim (design notes, "Mismatch and crossings", runs on the circuits
+of commit 8c564b8, before the wider arbiter precharge stage).
 
 Trim
 ----
@@ -134,14 +138,14 @@ Code LSB (ps) Note
 
 One step moves the LSB by about 1.4 ps, so the trim spans about -3.8 ps and +5.6 ps around the
 typical code. That covers corners but not the full mismatch spread of the line LSB (20.7 to 32.5 ps
-over five samples at tt), whose main source is the single diode of each line in the mirror. The
+over five samples of the array bench at tt, commit 8c564b8), whose main source is the single diode of each line in the mirror. The
 control applies a new code only while disarmed and holds valid low for 32 cycles after it.
 
 Power
 -----
 
-At 50 MHz the macro draws 1.448 mW at tt_027C_1v80 (row power, at most 1.5 mW), 1.224 mW at
-ss_n20C_1v71 and 1.927 mW at ff_105C_1v89, averaged over the eight conversions of the transfer
+At 50 MHz the macro draws 1.479 mW at tt_027C_1v80 (row power, at most 1.5 mW), 1.250 mW at
+ss_n20C_1v71 and 1.959 mW at ff_105C_1v89, averaged over the eight conversions of the transfer
 bench. The bias and mirror take 275 uW of it at tt (212 and 352 uW at ss and ff), from the startup
 bench's operating point with the array on a supply branch of its own. The rest is the switching of
 the two lines, the arbiters and the line reset drivers. The control logic is not included.

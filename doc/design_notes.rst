@@ -539,9 +539,12 @@ Wider arbiter devices
   script found no routing for the wider one in the array's end slice.
 
 DNL with mismatch
-  The same run gave DNLs of 0.72 to 1.24 LSB at tt against the stretch row's 0.5 LSB. The spread of
-  the arbiters' offsets dominates here too. Larger data devices in the arbiter would be the fix,
-  which was not tried in this round.
+  The clean-clone sign-off run of commit 8da51a0 gave DNLs of 0.72 to 1.24 LSB at tt against the
+  stretch row's 0.5 LSB. With the wider precharge stage, the clean-clone sign-off run of commit
+  f9a6cf0 gave 0.27 to 0.69 LSB at tt_027C_1v80, 0.39 to 1.02 LSB at ss_n20C_1v71 and 0.25 to 0.58
+  LSB at ff_105C_1v89, and INLs of 0.43 to 1.41 LSB over all fifteen samples. The spread of the
+  arbiters' offsets still dominates. Wider data devices in the arbiter, the next lever, cost the
+  power that row power cannot spare (the first two variants under "Wider arbiter devices").
 
 LSB spread with mismatch
   Its tt samples gave a model LSB of 20.8 to 32.4 ps against 23.9 ps without mismatch, a gain error
@@ -551,7 +554,8 @@ LSB spread with mismatch
 LSB over temperature
   On the schematic array at tt the LSB was 20.2 ps at -20 C, 18.4 ps at 27 C and 16.9 ps at 105 C
   (``signoff sim ... tempco`` on the working tree before commit da62da5), a spread of 17.8 % against
-  the stretch row's 15 %. No fix was tried.
+  the stretch row's 15 %. The clean-clone sign-off run of commit f9a6cf0, with the wider arbiter
+  precharge stage, gave 17.6 %. No fix was tried.
 
 Control logic
 -------------
@@ -617,6 +621,16 @@ for each of the sixteen model runs, 528 s for the tempco run and 1,880 s for the
 again six at a time. The whole CI took 85 minutes against the 30 that the plan aims at. A
 planted fault reruns every corner and sample of its row, so the INL fault is aimed at the one-run
 row inl_typical rather than at row inl with its fifteen runs.
+
+The agreement bench now characterises the model in a folder of its own while its transistor run
+goes on, rather than after it. In the clean-clone run of commit f9a6cf0 (file times in the run
+folders, six runs at a time) each transfer run took 1,440-1,505 s, each droop run 575-599 s, each
+of the sixteen model runs 273-387 s, the tempco run 391 s and the agreement run 1,299 s. The
+macro's sign-off took 3,123 s for its rows and 374 s for its three faults, and the whole CI 65
+minutes of wall time and 258 CPU minutes. At six runs at a time the CPU time alone sets about 43
+minutes, so the plan's 30 minutes needs fewer or shorter transistor runs, not more parallel ones:
+an extracted whole-array run holds about 2.7 GB (the characterisation's deck of 63 separate
+arbiters alone held 1.5 GB in the same run), which caps the machine at six.
 
 The notes below are from the first landing, on the schematic with the default solver.
 

@@ -99,10 +99,10 @@ configurations named in the README.
      - moderate
      - Sigma of each stage's LSB and of each arbiter's offset at most 1.5 ps, budgeted at each
        corner's LSB.
-     - row inl, five samples at each corner, in the sign-off run, where it is open: four of five
-       samples at ss_n20C_1v71 exceed 1.5 LSB (2.74 at worst), because the arbiters' offset spread
-       and the column spread exceed the 1.5 ps budget (design notes, model). The stretch row dnl
-       shows the same spread.
+     - row inl, five samples at each corner, in the sign-off run, where it is met at 1.406 LSB at
+       worst (ss_n20C_1v71, sample 2) after the model's stop-line fix and the wider arbiter
+       precharge stage. The arbiters' offset spread (sigma 3.6 to 4.3 ps at ss) still exceeds the
+       1.5 ps budget (design notes, model), and the stretch row dnl, at 1.016 LSB, shows it.
    * - 12
      - The transistor benches counted ones in raw q, so capture, bubble correction and valid never saw
        transistor outputs, and a 1024-cycle hold-off would cost 20 us of transient.
@@ -155,8 +155,8 @@ configurations named in the README.
        The first drawn array, with 23 fF of wire on each tap, drew 1.93 mW.
      - serious
      - Lighter stages (restoring inverter, switch and enable devices) and a compact layout with about
-       5 fF of wire on each tap (design notes). The transfer bench printed 1.448 mW on the extracted
-       array, 3.5 % under the row.
+       5 fF of wire on each tap (design notes). The transfer bench printed 1.479 mW on the extracted
+       array with the wider arbiter precharge stage, 1.4 % under the row.
      - power row on the extracted array in the sign-off run.
    * - 19
      - vbn_start and vbn_stop sank 37 and 47 mV along one conversion at tt, and the tap-crossing

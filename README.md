@@ -36,36 +36,38 @@ trim table.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` in a clean clone of commit 8da51a0 with an empty
+Every figure below comes from one `bash .ci/run` in a clean clone of commit f9a6cf0 with an empty
 HOME (`signoff run` on signoff/selkie_vernier.toml and signoff/vernier_array.toml). The commit after
-it changes documents only. The macro's verdict was SIGNOFF OPEN: row inl is open, and every other
-row is met. The transistor rows simulate the drawn and extracted array (capacitance only) with the
-conditioners, bias and mirror on their schematics with estimated wire loads, and the control logic
-in Icarus inside ngspice. The model rows come from the model characterised at the same corner and
-mismatch sample. doc/datasheet.rst holds the same figures, generated from the run's values.csv.
+it changes documents and the reasons in signoff/pending only. Both configurations ended SIGNOFF
+PASS: every row is met, and the two stretch rows, which gate nothing, are missed. The transistor
+rows simulate the drawn and extracted array (capacitance only) with the conditioners, bias and
+mirror on their schematics with estimated wire loads, and the control logic in Icarus inside
+ngspice. The model rows come from the model
+characterised at the same corner and mismatch sample. doc/datasheet.rst holds the same figures,
+generated from the run's values.csv.
 
 | Row | Limit | tt_027C_1v80 | ss_n20C_1v71 | ff_105C_1v89 | Source | Status |
 |---|---|---|---|---|---|---|
 | function_typical, function (code errors) | 0 | 0 | 0 | 0 | extracted, control logic | met |
-| range (ns) | at least 1.0 | 1.507 | 1.509 | 1.381 | extracted | met |
-| lsb (ps) | 16 to 35 | 23.93 | 23.96 | 21.93 | extracted | met |
-| droop (LSB) | at most 2 | 0.710 | 1.998 | 0.925 | extracted | met, with almost no margin at ss |
-| startup (%) | at most 10 | 0.0023 | 0.49 | 0.0013 | extracted array as load | met |
-| power (mW) | at most 1.5 | 1.448 | | | extracted | met |
-| inl (LSB), worst of five samples | at most 1.5 | 1.049 | 2.741 | 0.939 | model | unmet at ss, in signoff/pending |
+| range (ns) | at least 1.0 | 1.503 | 1.502 | 1.378 | extracted | met |
+| lsb (ps) | 16 to 35 | 23.86 | 23.84 | 21.87 | extracted | met |
+| droop (LSB) | at most 2 | 0.518 | 1.659 | 1.343 | extracted | met |
+| startup (%) | at most 10 | 0.0045 | 0.50 | 0.0013 | extracted array as load | met |
+| power (mW) | at most 1.5 | 1.479 | | | extracted | met, with 1.4 % margin |
+| inl (LSB), worst of five samples | at most 1.5 | 0.953 | 1.406 | 0.719 | model | met |
 | agreement (LSB) | at most 1 | 1 | | | model and extracted | met, at its limit |
 | bias_loop (dB) | at most -1 | -5.648 | -5.645 | -5.628 | schematic | met |
 | logic_bench, logic_reset (checks) | 0 | 0, 0 | | | RTL in Icarus | met |
 | flow_setup_slack, flow_hold_slack (ns) | at least 0 | 3.599, 0.119 | | | routed logic, slow and fast Liberty | met |
 | flow_violations | 0 | 0 | | | routed logic | met |
-| dnl (LSB, stretch), worst of five samples | at most 0.5 | 1.235 | 1.423 | 1.141 | model | unmet, printed only |
-| lsb_tempco (%, stretch) | at most 15 | 17.78 | | | schematic | unmet, printed only |
-| done_margin (ns), the plan's | at least 1.0 | 9.53 | 7.75 | 10.64 | extracted | met |
-| line_margin (ns), the plan's | at least 0.5 | 2.86 | 1.26 | 3.88 | extracted | met |
-| tap_inl (LSB), the plan's | at most 0.5 | 0.266 | 0.175 | 0.237 | extracted | met |
+| dnl (LSB, stretch), worst of five samples | at most 0.5 | 0.688 | 1.016 | 0.578 | model | unmet, printed only |
+| lsb_tempco (%, stretch) | at most 15 | 17.64 | | | schematic | unmet, printed only |
+| done_margin (ns), the plan's | at least 1.0 | 9.33 | 7.29 | 10.46 | extracted | met |
+| line_margin (ns), the plan's | at least 0.5 | 2.65 | 1.00 | 3.70 | extracted | met |
+| tap_inl (LSB), the plan's | at most 0.5 | 0.231 | 0.169 | 0.214 | extracted | met |
 | headroom (mV), the plan's | at least 50 (tt, ss), 0 (ff) | 145.7 | 109.9 | 82.4 | schematic bias | met |
-| inl_typical (LSB), the planted fault's row | at most 1.5 | 0.145 | | | model without mismatch | met |
-| array_lsb (ps), array alone | 16 to 35 | 23.94 | 23.87 | 21.54 | extracted | met |
+| inl_typical (LSB), the planted fault's row | at most 1.5 | 0.156 | | | model without mismatch | met |
+| array_lsb (ps), array alone | 16 to 35 | 23.87 | 23.78 | 21.87 | extracted | met |
 
 The array's configuration passed DRC (the kit's KLayout deck and Magic's full rules), LVS and
 extraction, and all four planted faults were caught: the start-up slip by row startup, the encoder
@@ -74,21 +76,21 @@ The same run printed these figures, which no row holds:
 
 | Figure | tt_027C_1v80 | ss_n20C_1v71 | ff_105C_1v89 |
 |---|---|---|---|
-| t1, start stage delay (ps) | 141.0 | 167.5 | 122.5 |
-| t2, stop stage delay (ps) | 117.1 | 143.6 | 100.5 |
-| dnl_taps_lsb, tap-crossing DNL without mismatch | 0.083 | 0.052 | 0.078 |
+| t1, start stage delay (ps) | 144.1 | 171.4 | 125.1 |
+| t2, stop stage delay (ps) | 120.2 | 147.6 | 103.3 |
+| dnl_taps_lsb, tap-crossing DNL without mismatch | 0.086 | 0.078 | 0.066 |
 | offset_code, code at zero interval before trim | 0 | 0 | 0 |
-| done_ns, launch to the latest done toggle | 10.34 | 12.13 | 9.24 |
-| logic codes at -0.1, 0, 0.25, 0.5, 0.75, 1.0, 1.25 and 2.6 ns | 0 0 10 20 30 40 51 63 | 0 0 10 21 31 42 52 63 | 0 0 10 21 32 44 55 63 |
-| supply power at the corner (mW) | 1.448 | 1.224 | 1.927 |
+| done_ns, launch to the latest done toggle | 10.54 | 12.59 | 9.41 |
+| logic codes at -0.1, 0, 0.25, 0.5, 0.75, 1.0, 1.25 and 2.6 ns | 0 0 8 19 29 40 50 63 | 0 0 9 19 30 40 51 63 | 0 0 8 20 31 43 54 63 |
+| supply power at the corner (mW) | 1.479 | 1.250 | 1.959 |
 | I_ref (uA) | 10.11 | 8.30 | 12.09 |
 | bias and mirror power (uW) | 275 | 212 | 352 |
 
 The LSB lies near 24 ps at the typical trim code, and the range is 63 LSB at every corner, since
-every done toggle came at least 7.7 ns before the capture. Conversions c9 (no stop edge) and c10
-(stop edge 14 ns after launch) set late at every corner. The power at tt, the droop shift at
-ss_n20C_1v71 and the agreement are the tightest met rows. signoff/pending lists the open row, the
-stretch rows' misses and the cases found at the crossings.
+every done toggle came at least 7.2 ns before the capture. Conversions c9 (no stop edge) and c10
+(stop edge 14 ns after launch) set late at every corner. The agreement (at its limit), the power at
+tt and the INL at ss_n20C_1v71 are the tightest met rows. signoff/pending lists the stretch rows'
+misses and the cases found at the crossings.
 
 ## Conversion timing
 
@@ -157,9 +159,10 @@ the array bench at each corner, and `make crossings` runs the shortest bench of 
 crossings of the supply and temperature ranges. None of these run in CI. `make plots` draws the
 layout picture and the datasheet's curves from the last sign-off run in build/signoff.
 
-CI takes about 85 minutes on this machine's 8 cores with six ngspice runs at a time, against the
-30 minutes that the plan aims at. The transfer runs (about 30 minutes each, with the control logic
-in d_cosim) and the sixteen model characterisations (7 to 9 minutes each) dominate it.
+CI took 65 minutes of wall time and 258 CPU minutes on this machine's 8 cores in the run above,
+with six ngspice runs at a time, against the 30 minutes that the plan aims at. The three transfer
+runs (24 to 25 minutes each, with the control logic in d_cosim), the agreement run (22 minutes)
+and the sixteen model characterisations (5 to 6.5 minutes each) dominate it.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It
 runs the benches at the specification's corners and holds each figure to the locked limits in
