@@ -601,8 +601,11 @@ Agreement at its limit
   Under the control logic at tt_027C_1v80 the transistors gave codes 5, 11, 17, 24, 32, 38, 45 and
   55 at the agreement bench's eight intervals and the model 4, 10, 17, 24, 31, 38, 45 and 54, a
   largest difference of 1 LSB against the limit of 1 (agreement bench in the clean-clone run of
-  commit 8da51a0). The model's transitions lie about half an LSB late. Its arbiter offset comes from
-  separate copies of the arbiter (+15.5 ps at tt), which is the first suspect.
+  commit 8da51a0). The model's transitions lay about half an LSB late. Its arbiter offset comes from
+  separate copies of the arbiter (+15.5 ps at tt), which was the first suspect. With the model's
+  stop-line fix and the wider precharge stage, the clean-clone sign-off run of commit f9a6cf0 gave
+  3, 9, 16, 23, 31, 37, 44 and 53 from the transistors and 3, 9, 16, 23, 30, 37, 44 and 53 from the
+  model: seven codes agree, and the fifth differs by 1 LSB, still at the limit.
 
 Run time
 --------
