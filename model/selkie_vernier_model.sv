@@ -64,9 +64,10 @@ module selkie_vernier_model #(
     end
 
     start_sum[0] = 0.0;
-    for (int k = 1; k <= STAGES; k++) start_sum[k] = start_sum[k-1] + start_delay[k];
-    for (int k = 1; k <= STAGES; k++)
+    for (int k = 1; k <= STAGES; k++) begin
+      start_sum[k] = start_sum[k-1] + start_delay[k];
       if (-offset[k] >= start_sum[k]) $fatal(1, "arbiter %0d offset %.1f ps reaches past its start tap", k, offset[k]);
+    end
   end
 
   // CONDITIONERS

@@ -76,7 +76,7 @@ def run(folder, header, netlist):
         transistor_log = step(["ngspice", "-b", "agreement.sp"], folder, "agreement.log")
         if re.search(r"(?m)^(Error|.*fatal)", transistor_log.read_text()):
             raise BenchError(f"ngspice reported an error; see {transistor_log}")
-    except BenchError:
+    except BaseException:
         characterise.kill()
         characterise.wait()
         raise
