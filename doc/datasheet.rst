@@ -100,7 +100,8 @@ Results
 -------
 
 Every figure below comes from one ``bash .ci/run`` in a clean clone of commit f9a6cf0
-(``signoff run`` on both configurations). The transistor rows simulate the drawn array extracted
+(``signoff run`` on both configurations). The clean-clone run of commit ba49d9e printed the same
+figures. The transistor rows simulate the drawn array extracted
 with capacitance only, with the conditioners, bias and mirror on their schematics with estimated
 wire loads. The model rows come from the model characterised at the same corner and mismatch
 sample. A row with samples shows the worst of its five fixed-seed mismatch samples. Both

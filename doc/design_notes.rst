@@ -630,7 +630,8 @@ goes on, rather than after it. In the clean-clone run of commit f9a6cf0 (file ti
 folders, six runs at a time) each transfer run took 1,440-1,505 s, each droop run 575-599 s, each
 of the sixteen model runs 273-387 s, the tempco run 391 s and the agreement run 1,299 s. The
 macro's sign-off took 3,123 s for its rows and 374 s for its three faults, and the whole CI 65
-minutes of wall time and 258 CPU minutes. At six runs at a time the CPU time alone sets about 43
+minutes of wall time and 258 CPU minutes. The clean-clone run of commit ba49d9e, with the same
+figures, took 3,558 s for the rows and 73 minutes and 298 CPU minutes in all. At six runs at a time the CPU time alone sets about 43
 minutes, so the plan's 30 minutes needs fewer or shorter transistor runs, not more parallel ones:
 an extracted whole-array run holds about 2.7 GB (the characterisation's deck of 63 separate
 arbiters alone held 1.5 GB in the same run), which caps the machine at six.

@@ -37,8 +37,10 @@ trim table.
 ## Results
 
 Every figure below comes from one `bash .ci/run` in a clean clone of commit f9a6cf0 with an empty
-HOME (`signoff run` on signoff/selkie_vernier.toml and signoff/vernier_array.toml). The commit after
-it changes documents and the reasons in signoff/pending only. Both configurations ended SIGNOFF
+HOME (`signoff run` on signoff/selkie_vernier.toml and signoff/vernier_array.toml). The commits after
+it change documents, plots and the reasons in signoff/pending, and one of them (ba49d9e) merges a
+loop in the model and widens the agreement bench's clean-up on failure. A second clean-clone run,
+of commit ba49d9e, printed the same figures in both configurations' values.csv. Both configurations ended SIGNOFF
 PASS: every row is met, and the two stretch rows, which gate nothing, are missed. The transistor
 rows simulate the drawn and extracted array (capacitance only) with the conditioners, bias and
 mirror on their schematics with estimated wire loads, and the control logic in Icarus inside
@@ -159,8 +161,9 @@ the array bench at each corner, and `make crossings` runs the shortest bench of 
 crossings of the supply and temperature ranges. None of these run in CI. `make plots` draws the
 layout picture and the datasheet's curves from the last sign-off run in build/signoff.
 
-CI took 65 minutes of wall time and 258 CPU minutes on this machine's 8 cores in the run above,
-with six ngspice runs at a time, against the 30 minutes that the plan aims at. The three transfer
+CI took 65 minutes of wall time and 258 CPU minutes on this machine's 8 cores in the run of commit
+f9a6cf0, and 73 minutes and 298 CPU minutes in the run of commit ba49d9e, with six ngspice runs at
+a time, against the 30 minutes that the plan aims at. The three transfer
 runs (24 to 25 minutes each, with the control logic in d_cosim), the agreement run (22 minutes)
 and the sixteen model characterisations (5 to 6.5 minutes each) dominate it.
 
