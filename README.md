@@ -37,16 +37,16 @@ trim table.
 ## Results
 
 Every figure below comes from one `bash .ci/run` in a clean clone of commit f9a6cf0 with an empty
-HOME (`signoff run` on signoff/selkie_vernier.toml and signoff/vernier_array.toml). The commits after
-it change documents, plots and the reasons in signoff/pending, and one of them (ba49d9e) merges a
-loop in the model and widens the agreement bench's clean-up on failure. A second clean-clone run,
-of commit ba49d9e, printed the same figures in both configurations' values.csv. Both configurations ended SIGNOFF
-PASS: every row is met, and the two stretch rows, which gate nothing, are missed. The transistor
-rows simulate the drawn and extracted array (capacitance only) with the conditioners, bias and
-mirror on their schematics with estimated wire loads, and the control logic in Icarus inside
-ngspice. The model rows come from the model
-characterised at the same corner and mismatch sample. doc/datasheet.rst holds the same figures,
-generated from the run's values.csv.
+HOME (`signoff run` on signoff/selkie_vernier.toml and signoff/vernier_array.toml). The commits
+after it change documents, plots and the reasons in signoff/pending, and one of them (ba49d9e)
+merges a loop in the model and widens the agreement bench's clean-up on failure. A second
+clean-clone run, of commit ba49d9e, printed the same figures in both configurations' values.csv.
+Both configurations ended SIGNOFF PASS: every row is met, and the two stretch rows, which gate
+nothing, are missed. The transistor rows simulate the drawn and extracted array (capacitance only)
+with the conditioners, bias and mirror on their schematics with estimated wire loads, and the
+control logic in Icarus inside ngspice. The model rows come from the model characterised at the same
+corner and mismatch sample. doc/datasheet.rst holds the same figures, generated from the run's
+values.csv.
 
 | Row | Limit | tt_027C_1v80 | ss_n20C_1v71 | ff_105C_1v89 | Source | Status |
 |---|---|---|---|---|---|---|
