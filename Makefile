@@ -1,8 +1,10 @@
 CONFIG := signoff/selkie_vernier.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt_027C_1v80 ss_n20C_1v71 ff_105C_1v89
-# An extracted whole-macro run holds about 2.6 GB, so at most six run at once in 24 GB.
-CORES := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+# An extracted whole-macro run holds about 2.7 GB, and the agreement bench runs its model
+# characterisation beside its transistor run, so each parallel run is given 4 GB of memory.
+CORES := $(shell n=$$(nproc); m=$$(awk '/^MemTotal:/ {print int($$2 / 4000000)}' /proc/meminfo); \
+	[ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 PYTEST ?= python3 -m pytest
 PYTHON_EXE ?= python3
 LAYOUT_SOURCES := layout/vernier_array.py spice/vernier_array.spice spice/delay_stage.spice \
@@ -21,7 +23,7 @@ slow_high := --corner ss_n20C_1v71 --at vdd=1.89
 .PHONY: run test unit layout cosim signoff stage trim conditioner array corners mismatch crossings plots clean
 
 # TYPICAL TRANSFER
-run:
+run: layout cosim
 	signoff sim $(CONFIG) transfer --corner tt_027C_1v80
 
 # UNIT TESTS, LAYOUT AND CONTROL LOGIC, THEN SIGN-OFF ON EVERY CONFIGURATION
@@ -53,24 +55,24 @@ signoff: layout cosim
 	exit $$status
 
 # BLOCK BENCHES, NOT IN CI
-stage trim conditioner array:
+stage trim conditioner array: layout cosim
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner; done
 
 # EVERY ROW BENCH AT EVERY CORNER, ONE AT A TIME
-corners:
+corners: layout cosim
 	for bench in transfer droop startup stability; do \
 		for corner in $(CORNERS); do signoff sim $(CONFIG) $$bench --corner $$corner; done; \
 	done
 
 # FIVE FIXED-SEED MISMATCH SAMPLES OF THE ARRAY AT EACH CORNER, NOT IN CI
-mismatch:
+mismatch: layout cosim
 	for corner in $(CORNERS); do \
 		signoff sim -j $(CORES) $(CONFIG) array --samples 5 --corner $$corner --out build/mismatch/$$corner; \
 	done
 
 # SHORTEST BENCH OF EVERY BLOCK AT EVERY CROSSING, ONE AT A TIME, NOT IN CI
 # A failed bench must not stop the others, so the status is kept and returned at the end.
-crossings:
+crossings: layout cosim
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 		for point in $(CROSSINGS); do \

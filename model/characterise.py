@@ -14,6 +14,7 @@ STAGES = 63
 PROBED_COLUMN = 32
 SWEEP_MARGIN_LSB = 3     # intervals beyond the first and last transition
 SWEEP_PER_LSB = 64
+LINE_FIRST_STAGE = 3     # stages 1 and 2 still carry the input edge's shape
 BISECTION_BOUND_PS = 160.0
 BISECTION_RESOLUTION_PS = 2 * BISECTION_BOUND_PS / 2 ** 11
 
@@ -147,6 +148,18 @@ def delays_from_log(text, where):
     if done_delay <= 0:
         raise CharacteriseError(f"{where}: done toggled before the last stop tap rose")
     return {"start": start, "stop": stop, "done": done_delay, "falls": falls[0]}
+
+
+def line_figures(delays):
+    """LSB as the mean start stage less the mean stop stage (ps), and the stop line's length (ns).
+
+    The LSB leaves out the first stages, whose delays still follow the line input's edge. The stop
+    line runs from its input to its last tap, the time that the stop input must stay high.
+    """
+    start = delays["start"][LINE_FIRST_STAGE:]
+    stop = delays["stop"][LINE_FIRST_STAGE:]
+    lsb = sum(start) / len(start) - sum(stop) / len(stop)
+    return {"lsb_ps": lsb, "stop_line_ns": sum(delays["stop"][1:]) * 1e-3}
 
 
 # STEP 2: ARBITER OFFSETS
@@ -384,6 +397,8 @@ def main(argv):
     print(f"starved node falls {falls[0]:.1f} ps (start) and {falls[1]:.1f} ps (stop), column {PROBED_COLUMN}")
     print(f"t1 {sum(delays['start'][1:]) / STAGES:.2f} ps, t2 {sum(delays['stop'][1:]) / STAGES:.2f} ps, "
           f"offsets {min(offsets):.2f} to {max(offsets):.2f} ps")
+    for name, value in line_figures(delays).items():
+        print(f"{name} = {value:.4f}")
     print(figures, end="")
     return 0
 

@@ -6,7 +6,7 @@ import pytest
 from helpers import CASES
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-from characterise import CharacteriseError, delays_from_log, offsets_from_log, sweep_range  # noqa: E402
+from characterise import CharacteriseError, delays_from_log, line_figures, offsets_from_log, sweep_range  # noqa: E402
 
 
 def delays(name):
@@ -30,6 +30,21 @@ def test_stage_delays_from_crossings():
     assert found["stop"][63] == pytest.approx(117.0)
     assert found["done"] == pytest.approx(280.0)
     assert found["falls"] == [95.0, 71.0]
+
+
+def test_line_lsb_and_stop_line():
+    found = line_figures(delays("characterise_taps.log"))
+    # start stages 141 ps but column 10 at 150 ps, stop stages 117 ps; stages 1 and 2 left out
+    assert found["lsb_ps"] == pytest.approx(24.0 + 9.0 / 61)
+    # stop line input to tap 63: its first stage 361.5 ps and 62 stages of 117 ps
+    assert found["stop_line_ns"] == pytest.approx(7.6155)
+
+
+def test_swapped_lines_give_a_negative_lsb():
+    found = delays("characterise_taps.log")
+    swapped = line_figures({**found, "start": found["stop"], "stop": found["start"]})
+    assert swapped["lsb_ps"] == pytest.approx(-24.0 - 9.0 / 61)
+    assert swapped["stop_line_ns"] == pytest.approx((386.0 + 61 * 141.0 + 150.0) * 1e-3)
 
 
 @pytest.mark.parametrize("case, message", [
