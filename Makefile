@@ -20,7 +20,7 @@ fast_cold := --corner ff_105C_1v89 --at vdd=1.71 --at temp=-20
 fast_low := --corner ff_105C_1v89 --at vdd=1.71
 slow_high := --corner ss_n20C_1v71 --at vdd=1.89
 
-.PHONY: run test unit layout cosim signoff stage trim conditioner array corners mismatch crossings plots clean
+.PHONY: run test unit layout cosim signoff stage trim trim_settle conditioner array corners mismatch crossings plots clean
 
 # TYPICAL TRANSFER
 run: layout cosim
@@ -55,7 +55,7 @@ signoff: layout cosim
 	exit $$status
 
 # BLOCK BENCHES, NOT IN CI
-stage trim conditioner array: layout cosim
+stage trim trim_settle conditioner array: layout cosim
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner; done
 
 # EVERY ROW BENCH AT EVERY CORNER, ONE AT A TIME

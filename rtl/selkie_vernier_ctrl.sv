@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 module selkie_vernier_ctrl #(
   parameter int HOLD_OFF = 1024,           // cycles disarmed after reset, for the bias start-up
-  parameter int TRIM_SETTLE = 32,          // cycles disarmed after a trim change
+  parameter int TRIM_SETTLE = 80,          // cycles disarmed after a trim change, for the start bias
   parameter logic [2:0] TRIM_RESET = 3'd4  // typical trim code
 ) (
   input  logic        clk,

@@ -3,7 +3,7 @@
 module selkie_vernier_ctrl_tb;
 
   localparam int  HOLD_OFF = 1024;
-  localparam int  TRIM_SETTLE = 32;
+  localparam int  TRIM_SETTLE = 80;
   localparam int  STAGES = 63;
   localparam int  LAUNCHES = 2400;        // room in the schedule
   localparam int  EVENTS = 64;
@@ -305,26 +305,26 @@ module selkie_vernier_ctrl_tb;
 
     // trim while converting, during the settling time, while disarmed, and short pulses
     change(TRIM_IN, 6, 7300.0);
-    convert_random(80);
+    convert_random(TRIM_SETTLE + 48);
     change(TRIM_IN, 1, 15900.0);
     convert_random(5);
     change(TRIM_IN, 7, 2200.0);
-    convert_random(80);
+    convert_random(TRIM_SETTLE + 48);
     change(ENABLE, 0, 9000.0);
     convert_random(3);
     change(TRIM_IN, 0, 12000.0);
     convert_random(10);
     change(ENABLE, 1, 3000.0);
-    convert_random(60);
+    convert_random(TRIM_SETTLE + 28);
     change(TRIM_IN, 5, 15000.0);
     convert_random(1);
     change(TRIM_IN, 0, 5000.0);
-    convert_random(50);
+    convert_random(TRIM_SETTLE + 18);
     change(TRIM_IN, 3, 2100.0);
     change(TRIM_IN, 0, 6600.0);
     convert_random(10);
     change(TRIM_IN, 4, 500.0);
-    convert_random(45);
+    convert_random(TRIM_SETTLE + 13);
     for (int c = 0; c <= STAGES; c += 9) convert_code(c);
     convert_random(LATENCY + 2);
   endtask
