@@ -899,6 +899,9 @@ ARBITER_ORDER = {"lower": {"p": ["xarbiter/xmpclock1", "xarbiter/xmpclock2", "xd
                                  "xarbiter/xmnout"]}}
 ARBITER_FLIPS = ("xarbiter/xmpclock1",)
 CONNECTOR_PITCH = 0.9
+BIAS_STRAP_X = 1.4         # vbn strap in each column, clear of the stage's met2 risers
+RAIL_TIE_X = 0.45          # rail tie in each column
+RAIL_STRAP = 1.2           # met3 over each outer rail
 # The stop input couples more to the reset drivers and the bias tracks on its way to the start
 # driver's hold gates than the start input does to its load. The start input's met3 vertical
 # continues upward as a dead end to even out their wiring.
@@ -1129,6 +1132,7 @@ class Array:
             for net, y, width in self.decap_items[row]:
                 items.append((net, y, width))
         self.connector(shapes, 0.0, -1, items, INPUT_STUBS)
+        self.straps(shapes)
         # the middle vdd rail starts at the first slice
         shapes.add("met1", 0.0, self.middle - RAIL / 2, self.first_column, self.middle + RAIL / 2)
         self.ring(layout, shapes)
@@ -1251,6 +1255,7 @@ class Array:
             previous = device
         top_edge = diff_bottom + max(device.width for device in devices)
         self.decap_items = getattr(self, "decap_items", {})
+        self.decap_lines = getattr(self, "decap_lines", {})
         self.decap_items[row] = []
         for key, (low, high) in list(segments.items()):
             if key[0] in ("psdm", "nsdm", "lvtn"):
@@ -1277,7 +1282,35 @@ class Array:
                 continue
             shapes.add("met1", 0.0, y(line_y - 0.2), high, y(line_y + 0.2))
             self.decap_items[row].append((net, y(line_y), 0.4))
+            self.decap_lines[(row, net)] = (y(line_y), high)
         return {"height": top_edge + HEAD + 0.085 + 0.7 + 0.5, "right": x}
+
+    # STRAPS
+    # Each column ties both vbn tracks to their decoupling lines on met2, and the four outer rails
+    # to met3 straps along the rows, so the far columns see neither the 0.14 um track nor the rail
+    # back to the connector. The middle vdd rail has no strap because the slice's met3 crossings
+    # cover it. The vss straps run on into the connector's vss vertical.
+    def straps(self, shapes):
+        last = self.first_column + (len(self.columns) - 1) * self.pitch
+        vss_x = self.verticals["vss"][0]
+        for row in ("start", "stop"):
+            line_y, line_end = self.decap_lines[(row, f"vbn_{row}")]
+            if line_end < last + BIAS_STRAP_X + 0.5:
+                shapes.add("met1", line_end - 0.2, line_y - 0.2, last + BIAS_STRAP_X + 0.5, line_y + 0.2)
+            track_y = self.track_y(row, "vbn")
+            for index in range(len(self.columns)):
+                x = self.first_column + index * self.pitch + BIAS_STRAP_X
+                shapes.centred("met1", x, track_y, *VIA_PAD)
+                via_stack(shapes, x, track_y, "met2")
+                via_stack(shapes, x, line_y, "met2")
+                shapes.add("met2", x - 0.1, min(track_y, line_y), x + 0.1, max(track_y, line_y))
+
+            for kind in ("n", "p"):
+                y = self.stage_y(row, STAGE.rail_y(kind))
+                west = vss_x if kind == "n" else self.first_column
+                shapes.add("met3", west, y - RAIL_STRAP / 2, last + RAIL_TIE_X + 0.25, y + RAIL_STRAP / 2)
+                for index in range(len(self.columns)):
+                    via_stack(shapes, self.first_column + index * self.pitch + RAIL_TIE_X, y, "met3")
 
     # GUARD RING
     # A substrate tap ring around everything, on met1 as well, tied to the vss vertical.
