@@ -3,7 +3,8 @@ Selkie-Vernier model characterisation: arbiter offsets by bisection on 63 separa
 * model/characterise.py points these includes at the run's header and at the copies it writes:
 * 63 arbiters with their column's wiring capacitance, each driven on d and ck by a restoring
 * inverter of the delay stage from a ramp as slow as the starved node's fall in the array, and
-* the initial state of every copy with q low. STOP_RAMP becomes the ck ramp in seconds.
+* the initial state of every copy with q low. STOP_RAMP becomes the ck ramp in seconds and SUPPLY
+* the corner's supply in volts.
 .include HEADER
 .include spice/tspc_arbiter.spice
 .include benches/capture_loads.spice
@@ -28,39 +29,73 @@ end
 let event = 0.5e-9
 let read = 2e-9
 let stop_ramp = STOP_RAMP
+let supply = SUPPLY
 
 * BISECTION
 * Each copy's skew (ck minus d at the driver inputs) is halved toward the edge where q turns from 0
-* to 1, from +-160 ps in eleven runs. The copies start at skew 0, the first midpoint.
-let lower = unitvec(63)*(-160e-12)
-let upper = unitvec(63)*160e-12
+* to 1, to 0.156 ps, the resolution of eleven halvings over +-160 ps. Every offset seen lies above
+* zero, where that search's first run would put it, so the copies start from 0 to +160 ps and need
+* ten runs, each with the same skews as that search. A copy that read 1 in all ten lies below zero,
+* so its bracket becomes -160 to 0 ps, as in that search, and it goes on alone while every other
+* copy keeps its last skew.
+let bound = 160e-12
+let resolution = 2*bound/2048
+let first_runs = 10
+let first_lower = 0
+let lower = unitvec(63)*first_lower
+let upper = unitvec(63)*bound
 let tested = unitvec(63)*0
+let lower_moved = unitvec(63)*0
+let active = unitvec(63)
 let halving = 1
-while halving <= 11
-  if halving > 1
+while halving <= 21
+  if halving = first_runs + 1
     let k = 0
     while k < 63
       let copy = k + 1
-      let middle = (lower[k] + upper[k])/2
-      let tested[k] = middle
-      let ramp_from = event + middle
-      let ramp_to = ramp_from + stop_ramp
-      alter vck$&copy pwl = [ 0 $&supply $&ramp_from $&supply $&ramp_to 0 ]
+      if lower_moved[k] = 0
+        let lower[k] = -bound
+        let upper[k] = first_lower
+        echo "note: arbiter $&copy offset lies below zero, searched down to -160 ps"
+      end
       let k = k + 1
     end
   end
-  tran 20p 2.05n uic
-  let supply = v(vdd)[0]
-  let vhalf = supply/2
+  let running = 0
   let k = 0
   while k < 63
-    let copy = k + 1
-    let index = halving*100 + copy
-    meas tran q$&index find v(q$&copy) at=$&read
-    if q$&index > vhalf
-      let upper[k] = tested[k]
-    else
-      let lower[k] = tested[k]
+    let active[k] = (upper[k] - lower[k]) gt 1.001*resolution
+    let running = running + active[k]
+    let k = k + 1
+  end
+  if running = 0
+    break
+  end
+  let k = 0
+  while k < 63
+    if active[k] > 0
+      let copy = k + 1
+      let tested[k] = (lower[k] + upper[k])/2
+      let ramp_from = event + tested[k]
+      let ramp_to = ramp_from + stop_ramp
+      alter vck$&copy pwl = [ 0 $&supply $&ramp_from $&supply $&ramp_to 0 ]
+    end
+    let k = k + 1
+  end
+  tran 20p 2.05n uic
+  let vhalf = v(vdd)[0]/2
+  let k = 0
+  while k < 63
+    if active[k] > 0
+      let copy = k + 1
+      let index = halving*100 + copy
+      meas tran q$&index find v(q$&copy) at=$&read
+      if q$&index > vhalf
+        let upper[k] = tested[k]
+      else
+        let lower[k] = tested[k]
+        let lower_moved[k] = 1
+      end
     end
     let k = k + 1
   end

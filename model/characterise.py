@@ -267,12 +267,16 @@ def arbiter_copies(path, netlist, falls, supply):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def arbiter_deck(folder, header, copies, falls, supply):
+    return deck_from("arbiter_offsets.sp", folder, {"HEADER": header, "COPIES": copies},
+                     {"STOP_RAMP": f"{ramps(falls)[1]:.6g}", "SUPPLY": supply})
+
+
 def arbiter_offsets(settings, falls):
     folder = settings["SIGNOFF_DIR"]
     copies = folder / "arbiter_copies.spice"
     arbiter_copies(copies, settings["SIGNOFF_NETLIST"], falls, settings["SIGNOFF_VDD"])
-    deck = deck_from("arbiter_offsets.sp", folder, {"HEADER": settings["SIGNOFF_HEADER"], "COPIES": copies},
-                      {"STOP_RAMP": f"{ramps(falls)[1]:.6g}"})
+    deck = arbiter_deck(folder, settings["SIGNOFF_HEADER"], copies, falls, settings["SIGNOFF_VDD"])
     return offsets_from_log(simulate(deck), deck.with_suffix(".log"))
 
 

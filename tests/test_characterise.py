@@ -6,7 +6,8 @@ import pytest
 from helpers import CASES
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-from characterise import CharacteriseError, delays_from_log, line_figures, offsets_from_log, sweep_range  # noqa: E402
+from characterise import (CharacteriseError, arbiter_deck, delays_from_log, line_figures,  # noqa: E402
+                          offsets_from_log, sweep_range)
 
 
 def delays(name):
@@ -74,6 +75,17 @@ def test_offset_beyond_the_search_is_noted():
     found, notes = offsets_from_log(path.read_text(), path)
     assert found[16] == pytest.approx(-159.9219 - 20.0)
     assert notes == ["note: arbiter 17 offset lies beyond -160 ps at its inputs, taken as that"]
+
+
+def test_arbiter_deck_takes_the_supply_and_the_stop_ramp(tmp_path):
+    deck = arbiter_deck(tmp_path, tmp_path / "header.spice", tmp_path / "copies.spice", [95.0, 71.0], "1.71")
+    text = deck.read_text()
+    # the stop node's 71 ps fall, 90 to 10 %, stretched to a 0 to 100 % ramp
+    assert "let stop_ramp = 8.875e-11\n" in text
+    assert "let supply = 1.71\n" in text
+    assert f".include {tmp_path / 'copies.spice'}\n" in text
+    body = [line for line in text.splitlines() if not line.startswith("*")]
+    assert not [line for line in body if "SUPPLY" in line or "STOP_RAMP" in line or "COPIES" in line]
 
 
 def test_sweep_covers_every_transition():
