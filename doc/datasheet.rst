@@ -49,8 +49,8 @@ underflow, overflow out       with valid, for code 0 and code 63
 late                out       one cycle for a conversion whose stop edge was missing or late
 =================== ========= ==============================================================
 
-Parameters: HOLD_OFF (1024 cycles, 20.5 us, covers the bias start-up), TRIM_SETTLE (32 cycles) and
-TRIM_RESET (4).
+Parameters: HOLD_OFF (1024 cycles, 20.5 us, covers the bias start-up), TRIM_SETTLE (80 cycles,
+1.6 us, covers the start bias settling after a trim step) and TRIM_RESET (4).
 
 Timing
 ------
@@ -139,8 +139,10 @@ Code LSB (ps) Note
 
 One step moves the LSB by about 1.4 ps, so the trim spans about -3.8 ps and +5.6 ps around the
 typical code. That covers corners but not the full mismatch spread of the line LSB (20.7 to 32.5 ps
-over five samples of the array bench at tt, commit 8c564b8), whose main source is the single diode of each line in the mirror. The
-control applies a new code only while disarmed and holds valid low for 32 cycles after it.
+over five samples of the array bench at tt, commit 8c564b8), whose main source is the single diode
+of each line in the mirror. The control applies a new code only while disarmed and holds valid low
+for 80 cycles after it, which leaves at most 0.03 LSB of the settling error at full scale at
+ss_n20C_1v71 (design notes, "Trim settling").
 
 Power
 -----

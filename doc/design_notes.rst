@@ -380,6 +380,46 @@ Wire loads leave the schematic
   The block benches that build column slices from the schematic (stage, trim, conditioner) now run
   without wire loads, so their delays are lower bounds.
 
+Resistance of the bias tracks and rails
+  Extraction here is capacitance only, so the resistance of the long array tracks never reaches a
+  bench. Each row's vbn track (0.14 um met1 on track 4 of the stage) met the bias only at the west
+  connector, about 446 um from the last column, and so did the outer vdd and vss rails (0.48 um
+  met1). The review estimated 12-15 uA drawn from a vbn track while the edges walk and about 86 uA
+  into a stage row's vss rail, which gave 5-6 mV of vbn dip and about 10 mV of vss rise at the far
+  columns, a 1-3 % LSB gradient along the array. The layout script now adds, in every column, a
+  met2 strap (0.2 um) from each row's vbn track to that row's vbn line in its decoupling row, and
+  a via stack from each of the four outer rails to a 1.2 um met3 strap along the rail. The stop
+  row's vbn line, which ended over its last capacitor near x = 366 um, runs on to the last column.
+  The vss straps join the connector's vss vertical. The vdd straps cannot cross it and reach their
+  rails through the column ties. The middle vdd rail of the arbiter slices has no strap, because
+  the slices' met3 crossings cover it. The outline stays 556.62 x 57.76 um.
+
+  By hand, with the kit's sheet resistances (met1 and met2 125 mohm/sq, met3 47 mohm/sq, 4.5 ohm
+  a via1 and 3.4 ohm a via2) and the review's currents:
+
+  ============================= ==================== =====================
+  Path to the last column       Before               After
+  ============================= ==================== =====================
+  vbn track                     398 ohm, 4.8-6.0 mV  below 25 ohm, 0.1-0.4 mV
+  vss rail                      116 ohm, about 10 mV about 17 ohm, 1.5 mV
+  outer vdd rail                116 ohm              about 23 ohm
+  middle vdd rail               116 ohm              116 ohm
+  ============================= ==================== =====================
+
+  The stop row's last twelve columns lie past its last capacitor and reach it through the line
+  and the track in parallel (about 18 ohm), so they dip most, about 0.35 mV at 15 uA. The LSB
+  gradient scales with the vss rise, to roughly a sixth of the review's estimate.
+
+  ``signoff sim signoff/vernier_array.toml array --corner tt_027C_1v80`` on the layout before and
+  after the straps read t1 144.3 and 145.1 ps, t2 120.5 and 121.1 ps, LSB 23.87 and 24.01 ps, tap
+  INL 0.184 and 0.192 LSB, and 1.4087 and 1.4163 mW. Each tap gains about 0.2 fF where it drops
+  to its arbiter under the vss strap, which slows both lines by about 0.6 % and costs 7.6 uW. A
+  0.5 um neck in each vss strap over the tap drops took that only to 0.18 fF, because most of it
+  is fringe from the riser's sides, and was removed. DRC (the kit's KLayout deck and Magic's
+  rules), LVS and extraction passed (``signoff run signoff/vernier_array.toml --only
+  drc,lvs,pex``). Both layout faults were regenerated at the script's new line numbers with the
+  same slips.
+
 Mismatch and crossings
 ----------------------
 
@@ -467,6 +507,85 @@ Second mismatch run
   were 0.46 and 0.21 LSB, and every code was 63. The spread has roughly doubled since the first run,
   mostly from the two single line diodes, whose ratio the trim must absorb part by part. The inl row
   is judged on the model with the same five seeds.
+
+Line bias over mismatch
+-----------------------
+
+One diode sets each line
+  Each line copies the current of its own diode in starve_mirror, and xmnstart and xmnstop are
+  single W=0.42 L=0.25 devices (0.105 um2). A threshold error in one of them moves its whole line.
+  The LSB is the difference of two line delays about six times larger than itself, so an error of
+  one line reaches the LSB six-fold, while an error common to both lines reaches it only in
+  proportion. In the fifteen model characterisations of the clean-clone sign-off run of commit
+  94567da the LSB from the taps (mean start stage less mean stop stage, stages 3 to 63) read 32.8,
+  20.3, 21.4, 20.0 and 27.0 ps at tt_027C_1v80 (sigma 5.5 ps against 23.8 ps without mismatch),
+  34.3, 19.5, 20.1, 18.7 and 27.6 ps at ss_n20C_1v71 (sigma 6.8 ps) and 28.5, 18.9, 20.3, 19.1
+  and 24.1 ps at ff_105C_1v89 (sigma 4.1 ps). The model bench now prints this LSB (lsb_ps) and the
+  stop line from its input to its last tap (stop_line_ns), and three rows hold them on its five
+  samples at each corner: line_lsb (16 to 35 ps in every sample), line_lsb_sigma (at most 1.5 ps)
+  and stop_line (at most 9.0 ns, 0.5 ns inside the least stop high time). Without mismatch the stop
+  line is already about 9.3 ns at ss_n20C_1v71 (t2 of 147.6 ps over 63 stages), so stop_line needs
+  a faster stop line at that corner, not only a tighter one.
+
+  benches/line_bias.sp (bench ``line_bias``) solves the bias chain's operating point and prints
+  vbn_start, vbn_stop, iref, the bias power and the mean current of eight separate W=4 L=0.25
+  replicas of the starving device on each line. With ``--samples`` it shows each line's spread in
+  seconds, where the model bench needs minutes. A sample's draw changes whenever a device is added
+  to the bias, so a sample number does not name the same die from one netlist to the next.
+
+  The attempts below were made on the working tree of commit 11b6725 with ``signoff sim
+  signoff/selkie_vernier.toml model --corner C --samples 5`` on the extracted array, each in its
+  own run folder, samples listed in order:
+
+  1. Spread of the present bias (line_bias, 10 samples at tt_027C_1v80): vbn_start sigma 37.6 mV,
+     vbn_stop sigma 49.9 mV, line currents 12.3 % and 11.4 % sigma, iref 9.97 uA with a sigma of
+     0.89 uA (9 %). iref moves both lines together and sets part of the LSB's spread.
+  2. Beta multiplier matching (line_bias, 20 to 30 samples at tt_027C_1v80): PMOS units W=12 L=3
+     (were W=4 L=1) gave an iref sigma of 0.60 uA, the NMOS mirror at W=6 L=6 alone 0.91 uA, both
+     0.34 uA, and W=20 L=5 PMOS units with that mirror 0.226 uA (2.2 %), with the resistor at 240
+     squares for 10.2 uA. bias_loop read -5.13 to -4.95 dB at the three corners.
+  3. Other diode geometries (line_bias, no mismatch): every geometry other than the W=0.42 L=0.25
+     unit let the line current fall 13-23 % at ss_n20C_1v71 against tt_027C_1v80, because the
+     kit's narrow short bin shifts against the stages' W=4 L=0.25 bin in the way that cancels
+     iref's fall at the slow corner. The diodes were therefore built of separate W=0.42 L=0.25
+     units in series strings, which keep that shift.
+  4. Strings of 12 units, 10 start and 8 stop strings, master copy W=2.6 L=4 at 3.75 uA, beta
+     multiplier of attempt 2: at ss_n20C_1v71 the LSB read 22.20, 21.06, 19.06, 20.50 and
+     22.93 ps (sigma 1.508 ps), the stop line 8.62 to 8.85 ns, INL at most 1.30 LSB and droop
+     1.992 LSB. The sigma missed by 0.008 ps and the droop sat at its limit.
+  5. Strings of 17, 14 start and 11 stop strings, W=20 L=5 beta multiplier and a 180 um2 lvt
+     capacitor from vbn_start to vdd for the droop: at ss_n20C_1v71 the LSB read 22.64, 22.07,
+     20.73, 21.46 and 23.01 ps (sigma 0.915 ps), the stop line 8.59 to 8.75 ns and droop 1.74 LSB,
+     but the INL of sample 1 read 1.838 LSB against the inl row's 1.5.
+  6. 7 start strings beside one long W=1.8 L=4 start device, whose current follows iref so that
+     the start line slows and the LSB grows at the slow corner, and 11 stop strings:
+
+     ============== =================================== ======= ============================ =========
+     Corner         LSB per sample (ps)                 Sigma   Stop line per sample (ns)    INL max
+     ============== =================================== ======= ============================ =========
+     tt_027C_1v80   27.04, 25.25, 25.00, 24.83, 26.85   1.06    7.06 to 7.22                 0.922
+     ss_n20C_1v71   32.47, 29.89, 29.23, 28.85, 32.20   1.69    8.60 to 8.77                 1.031
+     ff_105C_1v89   20.87, 19.72, 19.82, 19.53, 20.89   0.657   6.23 to 6.36                 1.031
+     ============== =================================== ======= ============================ =========
+
+     The transfer bench at tt_027C_1v80 read 1.433 mW, an LSB of 27.85 ps and a tap INL of
+     0.109 LSB, and the droop bench 1.204 LSB at ss_n20C_1v71. The startup bench failed: the
+     larger beta multiplier still had no current 12 us after the ramp at tt_027C_1v80 and
+     ss_n20C_1v71 (settle error 82.2 % and 100 %). A start-up injector four times wider did not
+     help, and the stop cascode's headroom fell to 45.4 mV at ss_n20C_1v71.
+  7. Attempt 6's diodes with 12 stop strings and the present beta multiplier: start-up settled
+     (4.37 % at ss_n20C_1v71), but at ss_n20C_1v71 the LSB read 31.31, 25.79 and 20.09 ps in the
+     first three samples, since iref's own spread moves only the start line, which follows it.
+  8. 14 start strings, no long device, 12 stop strings, present beta multiplier: at ss_n20C_1v71
+     the LSB read 20.54, 18.57, 14.50, 15.50 and 19.60 ps (sigma 2.62 ps), so line_lsb failed in
+     samples 3 and 4, where iref runs high.
+
+  None of these was kept, and the macro keeps its single diodes, so rows line_lsb_sigma and
+  stop_line stand in signoff/pending. The attempts show what the fix needs: diodes of many
+  separate W=0.42 L=0.25 units (attempts 5 and 6 brought the diodes' share of the sigma under
+  1 ps), and a beta multiplier whose iref varies by about 2 % rather than 9-12 %, with a start-up
+  that brings its larger devices up inside the startup row's 12 us. That start-up must still be
+  caught by the planted start-up fault, which patches the pull-up xms1.
 
 Model
 -----
@@ -607,6 +726,66 @@ Agreement at its limit
   3, 9, 16, 23, 31, 37, 44 and 53 from the transistors and 3, 9, 16, 23, 30, 37, 44 and 53 from the
   model: seven codes agree, and the fifth differs by 1 LSB, still at the limit.
 
+Trim settling
+  The control applies a new trim code only while disarmed and then holds arm low for TRIM_SETTLE
+  launch edges. The first valid conversion is launched TRIM_SETTLE + 2 periods after the trim
+  register moves, because arm rises on the falling edge after the count and the next conversion
+  is discarded. The trim legs feed only the start diode, so a step moves vbn_start alone, and
+  vbn_start relaxes with one dominant time constant set by the line decoupling and the diode. With
+  E0 the code error at full scale of the whole step, 63 (LSB_from - LSB_to) / LSB_to, the first
+  valid conversion is left with E0 exp(-(N + 2) T / tau) at T = 20 ns, so N = (tau / T)
+  ln(E0 / 0.1) - 2 leaves 0.1 LSB. The worst steps are 0 to 7 (largest E0) and 7 to 0 (slowest
+  tail).
+
+  benches/trim_settle.sp (bench ``trim_settle``, not in CI) steps the trim pins on the whole
+  extracted array with its bias, waits N cycles with the lines idle, converts twice (the first
+  conversion discarded) and compares the line lengths with a run held at the final code that has
+  the same wait and conversions. The wait runs with steps of up to 1 ns, and a source that drives
+  only its own resistor puts a time point every 20 ps over the conversions. From the stepped runs
+  of ``signoff sim signoff/selkie_vernier.toml trim_settle --corner ss_n20C_1v71`` (N = 80,
+  timed to tap 63) and a copy of the deck that ran only its held runs:
+
+  ====================================== ============ ============
+  Figure                                 0 to 7       7 to 0
+  ====================================== ============ ============
+  vbn_start step (mV)                    +34.83       -34.83
+  tau, 320 ns to 1440 ns after (ns)      232.8        241.5
+  LSB at the final code (ps)             20.16        29.68
+  E0, whole step at full scale (LSB)     29.7         20.2
+  N for 0.1 LSB                          64.3         62.1
+  left after 32 cycles (LSB)             1.60         1.21
+  left after 80 cycles (LSB)             0.026        0.023
+  ====================================== ============ ============
+
+  TRIM_SETTLE is now 80 cycles (1.6 us), and the counter grows from 6 to 7 bits. The count covers
+  a tail up to about 24 % slower (288 ns) before the error reaches 0.1 LSB. At ff_105C_1v89 a 6 us
+  idle run after the same step showed a tail near 200-220 ns and the held conversions an LSB of
+  19.03 and 26.59 ps at codes 7 and 0, so about 58 cycles are needed there. No other bias node
+  has a slow tail: vbn_stop, the mirror gate, the cascode gate, iref and vbp_reset moved by at
+  most 26 uV in the 6 us run at ss_n20C_1v71. The final deck, timed to tap 62 as below, was run in
+  full at no corner: one stepped run takes about 16 minutes at ss_n20C_1v71, and a copy with N = 2
+  on the schematic at tt_027C_1v80 checked its figure lines. The logic bench scales its trim case
+  with the count, and ``sh tb/run_logic.sh`` printed bench_failures = 0 and reset_failures = 0
+  (1962 launches). The flow printed a setup slack of 2.19 ns, a hold slack of 0.13 ns and no
+  violations with the wider counter (``signoff sim signoff/selkie_vernier.toml flow``).
+
+Last stop tap follows the done toggle
+  Timed to tap 63, the stepped runs differed from the held runs by -0.45 LSB (0 to 7) and
+  +0.34 LSB (7 to 0) at N = 80, all of it in the stop line and none in the start line. The
+  operating point leaves the done toggle high at trim code 0 and low at code 7 at ss_n20C_1v71,
+  two conversions keep that parity, and the crossing of stop tap 63 moves by about 10 ps with the
+  toggle's state. The bench now times both lines to tap 62 and takes the span as 62 LSB. In normal
+  operation done toggles every conversion, so the last stop tap may alternate by about 10 ps
+  (0.5 LSB at ss_n20C_1v71) between conversions and move the 62 to 63 transition. This was seen
+  only in these runs and has not been looked for in the transfer bench.
+
+Bias not at rest at the fast corner's operating point
+  At ff_105C_1v89 a held run with no trim change saw vbn_start rise by 0.195 mV, vbn_stop by
+  0.28 mV and the mirror gate by 1.57 mV within the first microsecond after the operating point,
+  against less than 1 uV at ss_n20C_1v71. A conversion right after the operating point there sees
+  a start bias about 0.2 mV low, roughly 0.15 LSB at full scale. The settling bench's held
+  reference therefore shares the stepped run's history. The cause was not looked for.
+
 Run time
 --------
 
@@ -635,6 +814,86 @@ figures, took 3,558 s for the rows and 73 minutes and 298 CPU minutes in all. At
 minutes, so the plan's 30 minutes needs fewer or shorter transistor runs, not more parallel ones:
 an extracted whole-array run holds about 2.7 GB (the characterisation's deck of 63 separate
 arbiters alone held 1.5 GB in the same run), which caps the machine at six.
+
+Two-core budget
+  A machine of this kind is guaranteed two cores, where the whole CI must end inside 120 minutes,
+  so it may use at most 150 CPU minutes. ``make signoff`` now runs as many benches at once as the
+  machine has cores and 4 GB of memory for each (six here, two on a two-core machine), because an
+  extracted whole-macro run holds about 2.8-3.1 GB (seen with ``ps`` in this round) and the
+  agreement bench runs a model characterisation beside its transistor run. One run of each bench
+  alone at tt_027C_1v80 (``signoff sim ... -j 1``, user time of ngspice, other runs on the
+  machine), on the working tree of commit 11b6725:
+
+  =====================  ===============  ===========  ==================================
+  Bench                  Runs in CI       CPU time     Note
+  =====================  ===============  ===========  ==================================
+  transfer               3                1,655 s      265 ns of whole macro
+  droop                  3                704 s        22 ns and 102 ns
+  model                  16 and 1 fault   322-329 s    taps 214-233 s, arbiters 71-82 s
+  agreement              1                1,305 s      its model characterisation 257 s
+  tempco                 1                394 s
+  startup                3 and 3 fault    124 s
+  array (vernier_array)  3                206 s
+  flow                   1                145 s
+  stability, logic       3, 1             1-3 s
+  =====================  ===============  ===========  ==================================
+
+  With about 5 minutes for the array's DRC, LVS and extraction (not measured alone), the CI needs
+  about 266 CPU minutes, so about 133 minutes of wall time on two cores. About 200 of those CPU
+  minutes are whole-macro transients (795 ns of transfer, 639 ns of tap decks in eighteen model
+  characterisations, 372 ns of droop and 225 ns of agreement) at about 6 CPU seconds a
+  nanosecond. ``rusage all`` on the model's tap deck gave 17.7 s of parse, 8.1 s of operating point
+  and 221 s of transient, of which 159 s of device evaluation and 39 s of KLU. The deck accepted
+  1,850 points for 35.5 ns, so the 20 ps step limit sets the step everywhere, in the quiet parts
+  of a period too. The attempts so far:
+
+  1. Arbiter search. Every offset seen lies above zero (+58 to +81 ps at the three corners
+     without mismatch, +43.7 to +78.0 ps in two ss_n20C_1v71 samples, +126 ps for column 2 with
+     the planted probe strap), so the search's first run, at zero skew, always read 0. The search
+     now starts from 0 to +160 ps and runs the old runs two to eleven with exactly their skews. A
+     copy that reads 1 in all ten drops to -160 to 0 ps and goes on alone, up to twenty runs. Run
+     on the same written copies, the old and new decks gave the same 63 brackets to the printed
+     digit at the three corners, in two mismatch samples and with the probe strap, and the model
+     bench printed the same lsb_ps, stop_line_ns, inl_lsb and dnl_lsb at tt_027C_1v80. It saves one
+     2.05 ns transient a run, about 6 s, below the run-to-run spread of these timings. A window
+     not on the old bisection's nodes moved brackets by up to 0.5 ps and the INL by one sweep step,
+     and a first run spreading the copies to locate their offsets cost about five ordinary runs
+     (667 time points, every ramp corner a breakpoint).
+  2. Solver tolerances on the tap deck at tt_027C_1v80. Device bypass cut the transient from 221 s
+     to 190 s but moved the LSB from 23.818 to 23.880 ps. abstol=1e-10 moved it to 23.703 ps with
+     hardly fewer iterations, and vntol=1e-5 kept it but saved nothing. The control logic's XSPICE
+     devices make ngspice lower trtol from 7 to 1 in the transfer and agreement decks. ``set
+     xtrtol=3`` and ``=7`` there cut the points by only 4-5 % and moved the tap INL from 0.231 to
+     0.158 and 0.252 LSB with the same codes. A shorter warm-up in the tap deck moved every stage,
+     and a 14 ns first period left the start line unreset.
+  3. Step limit against a finer reference. The same tap deck was run with a 5 ps limit as the
+     reference (``ngspice -b`` on the deck that the model bench wrote, in a folder of its own):
+
+     ================================  ==========  ===========  ==============  ================
+     Setting                           CPU time    Line LSB     Stop line       Column LSB error
+     ================================  ==========  ===========  ==============  ================
+     5 ps limit (reference)            425 s       24.059 ps    7.516 ns        0
+     20 ps limit (the decks' setting)  248 s       23.818 ps    7.589 ns        0.36 ps rms
+     40 ps limit                       102 s       22.215 ps    7.804 ns        not computed
+     100 ps limit, trtol=1             167 s       24.066 ps    7.577 ns        0.78 ps rms
+     200 ps limit, trtol=1             161 s       24.063 ps    7.576 ns        0.79 ps rms
+     ================================  ==========  ===========  ==============  ================
+
+     The column LSB error is the spread over stages 3 to 63 of each stage's LSB against the
+     reference, the mean taken out. With the default trtol a 40 ps limit loses 1.8 ps of LSB. With
+     trtol=1 the mean LSB lands within 0.01 ps of the reference and the deck takes a third less
+     time, but each column's LSB scatters twice as far as with the 20 ps limit, and that scatter
+     goes straight into the model's INL and DNL. The transfer deck, already at trtol 1, saved only
+     22 % with a 200 ps limit in an earlier run and its tap INL moved from 0.19 to 0.31 LSB
+     ("Looser time step" above). The decks keep the 20 ps limit.
+
+  None of these reaches the budget, and the CI stays near 265 CPU minutes. What is left is fewer or
+  shorter whole-macro runs for the rows themselves. The largest shares are the fifteen mismatch
+  characterisations of rows inl and dnl (about 80 CPU minutes) and the three transfer runs (about
+  83). The trim settling bench shows one way to cut the quiet parts of a long run without moving
+  the points of a conversion: a step limit of 1 ns with a source that drives only its own resistor
+  and puts a breakpoint every 20 ps over the conversions. Its effect on the figures of the row
+  benches has not been measured.
 
 The notes below are from the first landing, on the schematic with the default solver.
 

@@ -1,15 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Findings 1 to 13 are cases that failed on
-the plan as first written, worked through by hand. Finding 14 came from a second reading of the
-plan and the benches, and finding 15 from the first whole-macro transient, which changed the
-line reset. Findings 16 to 20 came from the review of the first landing, which probed its
-transients at tt_027C_1v80 and ss_n20C_1v71. Findings 21 to 25 came from a review of the new
-conversion window (finding 16's fix) by a reviewer who had no part in it, who worked cases through
-it by hand and with ``signoff sim`` on the schematic. The table keeps the case, its severity, what
-changed and the run that covers it. "The sign-off run" is the ``signoff run`` of both
-configurations named in the README.
+The plan was reviewed before any circuit was drawn. Findings 1 to 13 are cases that failed on the
+plan as first written, worked through by hand. Finding 14 came from a second reading of the plan and
+the benches, and finding 15 from the first whole-macro transient, which changed the line reset.
+Findings 16 to 20 came from the review of the first landing, which probed its transients at
+tt_027C_1v80 and ss_n20C_1v71. Findings 21 to 25 came from a review of the new conversion window
+(finding 16's fix) by a reviewer who had no part in it, who worked cases through it by hand and with
+``signoff sim`` on the schematic. Findings 26 to 30 came from a review of the specification's
+landing, which reran its sign-off in a clean clone and read the fifteen model characterisations of
+that run. The table keeps the case, its severity, what changed and the run that covers it. "The
+sign-off run" is the ``signoff run`` of both configurations named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +77,7 @@ configurations named in the README.
        bias takes up to 40 ns to settle, so several valid conversions are wrong.
      - moderate
      - The control logic owns the trim pins, applies a new code only while disarmed, and holds valid
-       low for 32 cycles.
+       low for TRIM_SETTLE cycles, now 80 (finding 29).
      - row logic_bench (trim changed while converting, during settling and while disarmed).
    * - 9
      - A glitch gives two stop edges in one cycle, and the arbiters before and after the point where
@@ -212,3 +213,49 @@ configurations named in the README.
      - minor
      - The datasheet states the least stop high time, from line_margin_ns at ss_n20C_1v71.
      - row line_margin; the datasheet's least stop high time (9.3 ns).
+   * - 26
+     - One minimum-area diode (W=0.42 L=0.25) sets each line's current, and the LSB is the
+       difference of two line delays six times larger than itself. Over the model's five samples the
+       LSB read 20.0-32.8 ps at tt (sigma 5.5 ps), 18.7-34.3 ps at ss (6.8 ps) and 18.9-28.5 ps at
+       ff (4.1 ps), and the stop line reached 9.37 ns at ss against a 9.5 ns least stop high time.
+     - serious
+     - Not yet fixed. The model bench prints lsb_ps and stop_line_ns, and rows line_lsb, line_lsb_sigma
+       and stop_line hold them on its samples. Eight recorded attempts (design notes, "Line bias over
+       mismatch") show that diodes of many W=0.42 L=0.25 units bring their own share under 1 ps, and
+       that iref's 9-12 % spread from the beta multiplier is then what remains. A larger beta
+       multiplier gave 1.06, 1.69 and 0.66 ps but did not start up within 12 us.
+     - rows line_lsb, line_lsb_sigma and stop_line on the model bench's samples in the sign-off run;
+       line_lsb_sigma and stop_line stand in signoff/pending.
+   * - 27
+     - The whole CI needs 258-298 CPU minutes, more than the 120 minutes that a two-core machine
+       has for it.
+     - serious
+     - Not yet fixed. The bench runs follow the cores and memory, the arbiter search saves one of
+       its eleven transients, and solver tolerances and step limits were measured against a 5 ps
+       reference (design notes, "Two-core budget"). None keeps the figures and gets near
+       150 CPU minutes.
+     - the CPU and wall time of the sign-off run, per bench, in the design notes; ci_cpu_time in
+       signoff/pending.
+   * - 28
+     - The vbn tracks (about 390 ohm) and the outer rails (about 115 ohm) were fed from the west
+       end only, which capacitance-only extraction cannot show: by hand 5-6 mV of vbn dip and
+       about 10 mV of vss rise at the far columns.
+     - moderate
+     - Every column straps both vbn tracks to their decoupling lines on met2 and the four outer
+       rails to met3 straps. By hand the far columns now see 0.1-0.4 mV on vbn and about 1.5 mV
+       on vss (design notes, "Resistance of the bias tracks and rails").
+     - the array's DRC, LVS and extraction, and every extracted row, in the sign-off run.
+   * - 29
+     - A trim step of 4 to 0 settles with a 220 ns time constant, so 32 cycles leave 5.5 % of it
+       and the first valid codes read 0.4-0.9 LSB off.
+     - moderate
+     - TRIM_SETTLE is 80 cycles, from the trim settling bench at ss_n20C_1v71 (tau 233-242 ns,
+       64 cycles needed for 0.1 LSB at full scale).
+     - the trim_settle block bench (not in CI, its runs in the design notes, "Trim settling") and
+       row logic_bench, whose trim case follows the count.
+   * - 30
+     - The flow's latest q and done input delay was 12.2 ns, while done toggles 12.59 ns after
+       launch at ss.
+     - minor
+     - The latest input delay is 13.5 ns, the measured 12.59 ns with 0.9 ns for a slower die.
+     - rows flow_setup_slack and flow_hold_slack in the sign-off run.

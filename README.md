@@ -121,7 +121,7 @@ doc/design_review.rst).
 
 selkie_vernier_ctrl registers q and done at the capture edge and presents code, valid and the flags
 one cycle later. It raises arm on the falling clock edge after a hold-off of 1024 cycles (a
-parameter) and applies a new trim code only while disarmed, with valid held low for 32 cycles. The
+parameter) and applies a new trim code only while disarmed, with valid held low for 80 cycles. The
 conversion after one without its own done toggle is reported late as well, because a late stop edge
 can toggle done inside the next window. In the transfer and agreement benches the logic runs in
 Icarus inside ngspice (d_cosim) on the transistors' q and done, with a hold-off of one cycle, and
@@ -150,16 +150,20 @@ cell in the run above. `make plots` draws doc/vernier_array_layout.png.
 
 ## Use
 
-`make` runs the transfer bench at tt_027C_1v80 and prints its figures. `make test` is the test
-command: the unit tests of the measurement scripts, `make layout`, `make cosim`, then `signoff run`
-on every configuration in signoff/, then the list of open items in signoff/pending. `make layout`
-builds build/gds/vernier_array.gds from the script (the GDS is never committed), and `make cosim`
-compiles the control logic for the transfer deck's d_cosim. The block benches that carry no row run
-with `make stage`, `make trim`, `make conditioner` and `make array`, `make corners` runs every row
-bench at the three corners one at a time, `make mismatch` runs five fixed-seed mismatch samples of
-the array bench at each corner, and `make crossings` runs the shortest bench of each block at four
-crossings of the supply and temperature ranges. None of these run in CI. `make plots` draws the
-layout picture and the datasheet's curves from the last sign-off run in build/signoff.
+`make` builds the layout and the control logic and runs the transfer bench at tt_027C_1v80, which
+takes about 30 minutes on one core (1,655 s of ngspice time in one run of this round). `make test`
+is the test command: the unit tests of the measurement scripts, `make layout`, `make cosim`, then
+`signoff run` on every configuration in signoff/, then the list of open items in signoff/pending.
+`make layout` builds build/gds/vernier_array.gds from the script (the GDS is never committed), and
+`make cosim` compiles the control logic for the transfer deck's d_cosim. Every target below builds
+both first. The block benches that carry no row run with `make stage`, `make trim`,
+`make trim_settle`, `make conditioner` and `make array` (trim_settle takes about an hour a corner),
+`make corners` runs every row bench at the three corners one at a time, `make mismatch` runs five
+fixed-seed mismatch samples of the array bench at each corner, and `make crossings` runs the
+shortest bench of each block at four crossings of the supply and temperature ranges. None of these
+run in CI. The line_bias bench (`signoff sim signoff/selkie_vernier.toml line_bias --samples N`)
+shows the bias chain's spread over mismatch in seconds. `make plots` draws the layout picture and
+the datasheet's curves from the last sign-off run in build/signoff.
 
 CI took 65 minutes of wall time and 258 CPU minutes on this machine's 8 cores in the run of commit
 f9a6cf0, and 73 minutes and 298 CPU minutes in the run of commit ba49d9e, with six ngspice runs at
