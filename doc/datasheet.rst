@@ -87,9 +87,10 @@ Input requirements
 - Each input carries one clean rising edge a cycle. Two stop edges in one cycle are outside the
   specification.
 - The stop input must stay high until the stop edge has passed the last stage. At
-  ss_n20C_1v71 the extracted stop line took 9.00 ns from the stop edge to its last tap (line_margin
-  of 1.00 ns in a 10 ns high time), so the stop input must stay high for at least 9.5 ns, which
-  keeps the 0.5 ns of row line_margin.
+  ss_n20C_1v71 the extracted stop line took 9.06 ns from the stop edge to its last tap (line_margin
+  of 0.94 ns in a 10 ns high time), so the stop input must stay high for at least 9.6 ns, which
+  keeps the 0.5 ns of row line_margin on a nominal die. Under mismatch the stop line reached
+  9.43 ns in one of the five samples at that corner.
 - Intervals must stay below 10 ns (half the period). A stop edge that rises after the start input
   has fallen finds the start line reset and reads code 0. Between about 10 ns and 12 ns this is a
   valid underflow that the logic cannot tell apart (finding 23 of the design review), and later
@@ -99,22 +100,25 @@ Input requirements
 Results
 -------
 
-Every figure below comes from one ``bash .ci/run`` in a clean clone of commit f9a6cf0
-(``signoff run`` on both configurations). The clean-clone run of commit ba49d9e printed the same
-figures. The transistor rows simulate the drawn array extracted
+Every figure below comes from one ``bash .ci/run`` in a clean clone of commit 8e9c364
+(``signoff run`` on both configurations). The transistor rows simulate the drawn array extracted
 with capacitance only, with the conditioners, bias and mirror on their schematics with estimated
 wire loads. The model rows come from the model characterised at the same corner and mismatch
-sample. A row with samples shows the worst of its five fixed-seed mismatch samples. Both
-configurations ended SIGNOFF PASS: every row is met, and the two stretch rows (dnl and
-lsb_tempco), which gate nothing, are missed and printed as unmet.
+sample. A row with samples shows the worst of its five fixed-seed mismatch samples, and
+line_lsb_sigma their sigma. Every row of the specification is met. The macro's configuration
+ended SIGNOFF OPEN, because two of the project's own rows on the mismatch samples, line_lsb_sigma
+and stop_line, are unmet and stand in signoff/pending. The two stretch rows (dnl and lsb_tempco),
+which gate nothing, are missed and printed as unmet.
 
 .. include:: results_table.rst
 
 Open items stand in signoff/pending. Beyond the rows, the crossings of the supply and temperature
 ranges put the stop line's mirror cascode out of saturation hot at 1.71 V (-49 mV of VDS - VDS,sat
-at ff, 105 C), although the array still converts there, and the LSB with mismatch spreads by a
-sigma of 5.1 ps at tt before trim (design notes, "Mismatch and crossings", runs on the circuits
-of commit 8c564b8, before the wider arbiter precharge stage).
+at ff, 105 C), although the array still converts there (design notes, "Mismatch and crossings",
+runs on the circuits of commit 8c564b8). Over the five mismatch samples of the same run the line
+LSB spreads from 20.1 to 32.9 ps at tt_027C_1v80 (sigma 5.5 ps), 18.7 to 34.5 ps at ss_n20C_1v71
+(6.8 ps) and 19.0 to 28.6 ps at ff_105C_1v89 (4.1 ps) before trim, and the stop line reaches
+9.43 ns at ss_n20C_1v71, past the 9.0 ns of row stop_line.
 
 Trim
 ----

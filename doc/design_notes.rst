@@ -523,7 +523,7 @@ One diode sets each line
   and 24.1 ps at ff_105C_1v89 (sigma 4.1 ps). The model bench now prints this LSB (lsb_ps) and the
   stop line from its input to its last tap (stop_line_ns), and three rows hold them on its five
   samples at each corner: line_lsb (16 to 35 ps in every sample), line_lsb_sigma (at most 1.5 ps)
-  and stop_line (at most 9.0 ns, 0.5 ns inside the least stop high time). Without mismatch the stop
+  and stop_line (at most 9.0 ns, 0.5 ns inside a 9.5 ns stop high time). Without mismatch the stop
   line is already about 9.3 ns at ss_n20C_1v71 (t2 of 147.6 ps over 63 stages), so stop_line needs
   a faster stop line at that corner, not only a tighter one.
 
@@ -821,8 +821,8 @@ Two-core budget
   machine has cores and 4 GB of memory for each (six here, two on a two-core machine), because an
   extracted whole-macro run holds about 2.8-3.1 GB (seen with ``ps`` in this round) and the
   agreement bench runs a model characterisation beside its transistor run. One run of each bench
-  alone at tt_027C_1v80 (``signoff sim ... -j 1``, user time of ngspice, other runs on the
-  machine), on the working tree of commit 11b6725:
+  alone at tt_027C_1v80 (``signoff sim ... -j 1``, user time of ngspice, with eight or more other
+  runs on the machine), on the working tree of commit 11b6725:
 
   =====================  ===============  ===========  ==================================
   Bench                  Runs in CI       CPU time     Note
@@ -838,14 +838,13 @@ Two-core budget
   stability, logic       3, 1             1-3 s
   =====================  ===============  ===========  ==================================
 
-  With about 5 minutes for the array's DRC, LVS and extraction (not measured alone), the CI needs
-  about 266 CPU minutes, so about 133 minutes of wall time on two cores. About 200 of those CPU
-  minutes are whole-macro transients (795 ns of transfer, 639 ns of tap decks in eighteen model
-  characterisations, 372 ns of droop and 225 ns of agreement) at about 6 CPU seconds a
-  nanosecond. ``rusage all`` on the model's tap deck gave 17.7 s of parse, 8.1 s of operating point
-  and 221 s of transient, of which 159 s of device evaluation and 39 s of KLU. The deck accepted
-  1,850 points for 35.5 ns, so the 20 ps step limit sets the step everywhere, in the quiet parts
-  of a period too. The attempts so far:
+  With about 5 minutes for the array's DRC, LVS and extraction, these single runs add up to about
+  266 CPU minutes. Most of that is whole-macro transients (795 ns of transfer, 639 ns of tap decks
+  in eighteen model characterisations, 372 ns of droop and 225 ns of agreement) at about 6 CPU
+  seconds a nanosecond. ``rusage all`` on the model's tap deck gave 17.7 s of parse, 8.1 s of
+  operating point and 221 s of transient, of which 159 s of device evaluation and 39 s of KLU. The
+  deck accepted 1,850 points for 35.5 ns, so the 20 ps step limit sets the step everywhere, in the
+  quiet parts of a period too. The attempts so far:
 
   1. Arbiter search. Every offset seen lies above zero (+58 to +81 ps at the three corners
      without mismatch, +43.7 to +78.0 ps in two ss_n20C_1v71 samples, +126 ps for column 2 with
@@ -887,13 +886,35 @@ Two-core budget
      22 % with a 200 ps limit in an earlier run and its tap INL moved from 0.19 to 0.31 LSB
      ("Looser time step" above). The decks keep the 20 ps limit.
 
-  None of these reaches the budget, and the CI stays near 265 CPU minutes. What is left is fewer or
-  shorter whole-macro runs for the rows themselves. The largest shares are the fifteen mismatch
-  characterisations of rows inl and dnl (about 80 CPU minutes) and the three transfer runs (about
-  83). The trim settling bench shows one way to cut the quiet parts of a long run without moving
-  the points of a conversion: a step limit of 1 ns with a source that drives only its own resistor
-  and puts a breakpoint every 20 ps over the conversions. Its effect on the figures of the row
-  benches has not been measured.
+  The clean-clone run of commit 8e9c364 (``bash .ci/run`` with an empty HOME, six runs at once on
+  eight cores, timed with ``/usr/bin/time``) took 44.5 minutes of wall time and 184 CPU minutes.
+  From the file times of its run folders:
+
+  =====================  =====  ===============  ===============
+  Bench                  Runs   Each (s)         All (minutes)
+  =====================  =====  ===============  ===============
+  transfer               3      1,074-1,138      55.3
+  model                  16     182-250          59.3
+  droop                  3      453-513          23.8
+  agreement              1      855              14.3
+  array (vernier_array)  3      151-180          8.1
+  tempco                 1      239              4.0
+  startup                3      61-96            3.9
+  flow                   1      101              1.7
+  stability, logic       4      0-1              0.0
+  =====================  =====  ===============  ===============
+
+  The macro's rows took 2,192 s of wall time and its three faults 218 s, and the array's
+  configuration 289 s with its fault. Every run was a quarter to a third faster than the single
+  runs in the table above, which shared the machine with eight or more other runs, so the CPU time
+  of a bench follows the load on the memory as well as its own length. On a two-core machine the
+  Makefile runs two at once, and the CPU time alone sets about 92 minutes, inside the 120 minutes
+  of CI, but the run still misses the budget of 150 CPU minutes and 40 minutes on eight cores,
+  and stands in signoff/pending as ci_cpu_time. The transfer runs and the fifteen mismatch
+  characterisations of rows inl and dnl take more than half of it. The trim settling bench shows
+  one way to cut the quiet parts of a long run without moving the points of a conversion: a step
+  limit of 1 ns with a source that drives only its own resistor and puts a breakpoint every 20 ps
+  over the conversions. Its effect on the figures of the row benches has not been measured.
 
 The notes below are from the first landing, on the schematic with the default solver.
 

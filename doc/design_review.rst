@@ -212,7 +212,8 @@ sign-off run" is the ``signoff run`` of both configurations named in the README.
        8.1 ns traversal at ss, a stop pulse shorter than about 9.4 ns loses the last arbiters.
      - minor
      - The datasheet states the least stop high time, from line_margin_ns at ss_n20C_1v71.
-     - row line_margin; the datasheet's least stop high time (9.3 ns).
+     - row line_margin; the datasheet's least stop high time (9.6 ns, from the sign-off run of
+       commit 8e9c364).
    * - 26
      - One minimum-area diode (W=0.42 L=0.25) sets each line's current, and the LSB is the
        difference of two line delays six times larger than itself. Over the model's five samples the
@@ -224,18 +225,19 @@ sign-off run" is the ``signoff run`` of both configurations named in the README.
        mismatch") show that diodes of many W=0.42 L=0.25 units bring their own share under 1 ps, and
        that iref's 9-12 % spread from the beta multiplier is then what remains. A larger beta
        multiplier gave 1.06, 1.69 and 0.66 ps but did not start up within 12 us.
-     - rows line_lsb, line_lsb_sigma and stop_line on the model bench's samples in the sign-off run;
-       line_lsb_sigma and stop_line stand in signoff/pending.
+     - rows line_lsb, line_lsb_sigma and stop_line on the model bench's samples in the sign-off run
+       of commit 8e9c364 (sigma 5.5, 6.8 and 4.1 ps, stop line up to 9.43 ns); line_lsb_sigma and
+       stop_line stand in signoff/pending.
    * - 27
      - The whole CI needs 258-298 CPU minutes, more than the 120 minutes that a two-core machine
        has for it.
      - serious
      - Not yet fixed. The bench runs follow the cores and memory, the arbiter search saves one of
        its eleven transients, and solver tolerances and step limits were measured against a 5 ps
-       reference (design notes, "Two-core budget"). None keeps the figures and gets near
-       150 CPU minutes.
-     - the CPU and wall time of the sign-off run, per bench, in the design notes; ci_cpu_time in
-       signoff/pending.
+       reference (design notes, "Two-core budget"). None of them keeps the figures and saves more
+       than a few per cent, and the CI still takes more than 150 CPU minutes.
+     - the sign-off run of commit 8e9c364, 184 CPU minutes and 44.5 minutes on eight cores, per
+       bench in the design notes; ci_cpu_time in signoff/pending.
    * - 28
      - The vbn tracks (about 390 ohm) and the outer rails (about 115 ohm) were fed from the west
        end only, which capacitance-only extraction cannot show: by hand 5-6 mV of vbn dip and
@@ -244,7 +246,8 @@ sign-off run" is the ``signoff run`` of both configurations named in the README.
      - Every column straps both vbn tracks to their decoupling lines on met2 and the four outer
        rails to met3 straps. By hand the far columns now see 0.1-0.4 mV on vbn and about 1.5 mV
        on vss (design notes, "Resistance of the bias tracks and rails").
-     - the array's DRC, LVS and extraction, and every extracted row, in the sign-off run.
+     - the array's DRC, LVS and extraction, and every extracted row, in the sign-off run of commit
+       8e9c364.
    * - 29
      - A trim step of 4 to 0 settles with a 220 ns time constant, so 32 cycles leave 5.5 % of it
        and the first valid codes read 0.4-0.9 LSB off.
@@ -258,4 +261,5 @@ sign-off run" is the ``signoff run`` of both configurations named in the README.
        launch at ss.
      - minor
      - The latest input delay is 13.5 ns, the measured 12.59 ns with 0.9 ns for a slower die.
-     - rows flow_setup_slack and flow_hold_slack in the sign-off run.
+     - rows flow_setup_slack and flow_hold_slack (2.19 and 0.13 ns) in the sign-off run of commit
+       8e9c364.

@@ -12,7 +12,8 @@ set_load 0.01 [all_outputs]
 # CONVERSION RESULT FROM THE MACRO
 # The macro's start input is this clock at the port. q holds at least 0.31 ns after the launch edge
 # (ff_105C_1v89, extracted). The latest done toggle came 12.59 ns after launch (ss_n20C_1v71,
-# extracted, interval beyond full scale), and 0.9 ns on top of it covers a slower die under mismatch.
+# extracted, interval beyond full scale, clean-clone sign-off run of commit 94567da), and 0.9 ns on
+# top of it covers a slower die under mismatch.
 set macro_inputs [get_ports {q[*] done}]
 set_input_delay -clock clk -min 0.31 $macro_inputs
 set_input_delay -clock clk -max 13.5 $macro_inputs

@@ -36,40 +36,46 @@ trim table.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` in a clean clone of commit f9a6cf0 with an empty
-HOME (`signoff run` on signoff/selkie_vernier.toml and signoff/vernier_array.toml). The commits
-after it change documents, plots and the reasons in signoff/pending, and one of them (ba49d9e)
-merges a loop in the model and widens the agreement bench's clean-up on failure. A second
-clean-clone run, of commit ba49d9e, printed the same figures in both configurations' values.csv.
-Both configurations ended SIGNOFF PASS: every row is met, and the two stretch rows, which gate
-nothing, are missed. The transistor rows simulate the drawn and extracted array (capacitance only)
-with the conditioners, bias and mirror on their schematics with estimated wire loads, and the
-control logic in Icarus inside ngspice. The model rows come from the model characterised at the same
-corner and mismatch sample. doc/datasheet.rst holds the same figures, generated from the run's
-values.csv.
+Every figure below comes from one `bash .ci/run` in a clean clone of commit 8e9c364 with an empty
+HOME (`signoff run` on signoff/selkie_vernier.toml and signoff/vernier_array.toml). The array's
+configuration ended SIGNOFF PASS. The macro's ended SIGNOFF OPEN: every row of the specification
+is met, and the two rows that fail, line_lsb_sigma and stop_line, are the project's own rows on the
+model's mismatch samples and stand in signoff/pending. The two stretch rows, which gate nothing,
+are missed. The transistor rows simulate the drawn and extracted array (capacitance only) with the
+conditioners, bias and mirror on their schematics with estimated wire loads, and the control logic
+in Icarus inside ngspice. The model rows come from the model characterised at the same corner and
+mismatch sample. doc/datasheet.rst holds the same figures, generated from the run's values.csv.
 
 | Row | Limit | tt_027C_1v80 | ss_n20C_1v71 | ff_105C_1v89 | Source | Status |
 |---|---|---|---|---|---|---|
 | function_typical, function (code errors) | 0 | 0 | 0 | 0 | extracted, control logic | met |
-| range (ns) | at least 1.0 | 1.503 | 1.502 | 1.378 | extracted | met |
-| lsb (ps) | 16 to 35 | 23.86 | 23.84 | 21.87 | extracted | met |
-| droop (LSB) | at most 2 | 0.518 | 1.659 | 1.343 | extracted | met |
-| startup (%) | at most 10 | 0.0045 | 0.50 | 0.0013 | extracted array as load | met |
-| power (mW) | at most 1.5 | 1.479 | | | extracted | met, with 1.4 % margin |
-| inl (LSB), worst of five samples | at most 1.5 | 0.953 | 1.406 | 0.719 | model | met |
-| agreement (LSB) | at most 1 | 1 | | | model and extracted | met, at its limit |
+| range (ns) | at least 1.0 | 1.507 | 1.510 | 1.382 | extracted | met |
+| lsb (ps) | 16 to 35 | 23.93 | 23.96 | 21.93 | extracted | met |
+| droop (LSB) | at most 2 | 0.764 | 1.611 | 0.986 | extracted | met |
+| startup (%) | at most 10 | 0.0023 | 0.50 | 0.0013 | extracted array as load | met |
+| power (mW) | at most 1.5 | 1.487 | | | extracted | met, with 0.9 % margin |
+| inl (LSB), worst of five samples | at most 1.5 | 0.969 | 1.322 | 0.703 | model | met |
+| agreement (LSB) | at most 1 | 0 | | | model and extracted | met |
 | bias_loop (dB) | at most -1 | -5.648 | -5.645 | -5.628 | schematic | met |
 | logic_bench, logic_reset (checks) | 0 | 0, 0 | | | RTL in Icarus | met |
-| flow_setup_slack, flow_hold_slack (ns) | at least 0 | 3.599, 0.119 | | | routed logic, slow and fast Liberty | met |
+| flow_setup_slack, flow_hold_slack (ns) | at least 0 | 2.192, 0.132 | | | routed logic, slow and fast Liberty | met |
 | flow_violations | 0 | 0 | | | routed logic | met |
-| dnl (LSB, stretch), worst of five samples | at most 0.5 | 0.688 | 1.016 | 0.578 | model | unmet, printed only |
+| dnl (LSB, stretch), worst of five samples | at most 0.5 | 0.672 | 1.001 | 0.594 | model | unmet, printed only |
 | lsb_tempco (%, stretch) | at most 15 | 17.64 | | | schematic | unmet, printed only |
-| done_margin (ns), the plan's | at least 1.0 | 9.33 | 7.29 | 10.46 | extracted | met |
-| line_margin (ns), the plan's | at least 0.5 | 2.65 | 1.00 | 3.70 | extracted | met |
-| tap_inl (LSB), the plan's | at most 0.5 | 0.231 | 0.169 | 0.214 | extracted | met |
+| line_lsb (ps), least to greatest of five samples | 16 to 35 | 20.12 to 32.89 | 18.75 to 34.45 | 18.97 to 28.60 | model characterisation, extracted | met |
+| line_lsb_sigma (ps), over the five samples | at most 1.5 | 5.54 | 6.81 | 4.13 | model characterisation, extracted | unmet, pending |
+| stop_line (ns), greatest of five samples | at most 9.0 | 7.69 | 9.43 | 6.61 | model characterisation, extracted | unmet at ss, pending |
+| done_margin (ns), the plan's | at least 1.0 | 9.29 | 7.44 | 10.43 | extracted | met |
+| line_margin (ns), the plan's | at least 0.5 | 2.60 | 0.94 | 3.66 | extracted | met |
+| tap_inl (LSB), the plan's | at most 0.5 | 0.150 | 0.170 | 0.226 | extracted | met |
 | headroom (mV), the plan's | at least 50 (tt, ss), 0 (ff) | 145.7 | 109.9 | 82.4 | schematic bias | met |
-| inl_typical (LSB), the planted fault's row | at most 1.5 | 0.156 | | | model without mismatch | met |
-| array_lsb (ps), array alone | 16 to 35 | 23.87 | 23.78 | 21.87 | extracted | met |
+| inl_typical (LSB), the planted fault's row | at most 1.5 | 0.188 | | | model without mismatch | met |
+| array_lsb (ps), array alone | 16 to 35 | 24.01 | 23.68 | 21.69 | extracted | met |
+
+The nominal LSB (row lsb, without mismatch) lies near 24 ps, but over the five fixed-seed samples
+the line LSB spreads from 20.1 to 32.9 ps at tt, 18.7 to 34.5 ps at ss and 19.0 to 28.6 ps at ff,
+a sigma of 5.5, 6.8 and 4.1 ps, and the trim reaches only about -3.8 and +5.6 ps of it. The single
+diode of each line sets this spread (design notes, "Line bias over mismatch").
 
 The array's configuration passed DRC (the kit's KLayout deck and Magic's full rules), LVS and
 extraction, and all four planted faults were caught: the start-up slip by row startup, the encoder
@@ -78,21 +84,22 @@ The same run printed these figures, which no row holds:
 
 | Figure | tt_027C_1v80 | ss_n20C_1v71 | ff_105C_1v89 |
 |---|---|---|---|
-| t1, start stage delay (ps) | 144.1 | 171.4 | 125.1 |
-| t2, stop stage delay (ps) | 120.2 | 147.6 | 103.3 |
-| dnl_taps_lsb, tap-crossing DNL without mismatch | 0.086 | 0.078 | 0.066 |
+| t1, start stage delay (ps) | 144.9 | 172.4 | 125.8 |
+| t2, stop stage delay (ps) | 121.0 | 148.5 | 103.8 |
+| dnl_taps_lsb, tap-crossing DNL without mismatch | 0.062 | 0.056 | 0.077 |
 | offset_code, code at zero interval before trim | 0 | 0 | 0 |
-| done_ns, launch to the latest done toggle | 10.54 | 12.59 | 9.41 |
-| logic codes at -0.1, 0, 0.25, 0.5, 0.75, 1.0, 1.25 and 2.6 ns | 0 0 8 19 29 40 50 63 | 0 0 9 19 30 40 51 63 | 0 0 8 20 31 43 54 63 |
-| supply power at the corner (mW) | 1.479 | 1.250 | 1.959 |
+| done_ns, launch to the latest done toggle | 10.59 | 12.44 | 9.45 |
+| logic codes at -0.1, 0, 0.25, 0.5, 0.75, 1.0, 1.25 and 2.6 ns | 0 0 8 19 29 39 50 63 | 0 0 9 19 30 40 50 63 | 0 0 8 20 31 43 54 63 |
+| supply power at the corner (mW) | 1.487 | 1.256 | 1.969 |
 | I_ref (uA) | 10.11 | 8.30 | 12.09 |
 | bias and mirror power (uW) | 275 | 212 | 352 |
 
-The LSB lies near 24 ps at the typical trim code, and the range is 63 LSB at every corner, since
-every done toggle came at least 7.2 ns before the capture. Conversions c9 (no stop edge) and c10
-(stop edge 14 ns after launch) set late at every corner. The agreement (at its limit), the power at
-tt and the INL at ss_n20C_1v71 are the tightest met rows. signoff/pending lists the stretch rows'
-misses and the cases found at the crossings.
+The range is 63 LSB at every corner, since every done toggle came at least 7.4 ns before the
+capture. Conversions c9 (no stop edge) and c10 (stop edge 14 ns after launch) set late at every
+corner. The agreement bench's eight codes were equal (3, 9, 16, 23, 30, 37, 44 and 53 from both).
+The power at tt (0.9 % under its row, 7.6 uW of it from the array's new rail straps) and the INL at
+ss_n20C_1v71 (12 % under) are the tightest met rows. signoff/pending lists the unmet own rows, the
+stretch rows' misses, the CI's CPU time and the cases found at the crossings.
 
 ## Conversion timing
 
@@ -165,11 +172,13 @@ run in CI. The line_bias bench (`signoff sim signoff/selkie_vernier.toml line_bi
 shows the bias chain's spread over mismatch in seconds. `make plots` draws the layout picture and
 the datasheet's curves from the last sign-off run in build/signoff.
 
-CI took 65 minutes of wall time and 258 CPU minutes on this machine's 8 cores in the run of commit
-f9a6cf0, and 73 minutes and 298 CPU minutes in the run of commit ba49d9e, with six ngspice runs at
-a time, against the 30 minutes that the plan aims at. The three transfer
-runs (24 to 25 minutes each, with the control logic in d_cosim), the agreement run (22 minutes)
-and the sixteen model characterisations (5 to 6.5 minutes each) dominate it.
+CI took 44.5 minutes of wall time and 184 CPU minutes (user and system time of the whole
+`.ci/run`) on this machine's 8 cores in the run of commit 8e9c364, with six ngspice runs at a time.
+The two-core budget is 150 CPU minutes and 40 minutes on 8 cores, so both are missed and stand in
+signoff/pending as ci_cpu_time. On a two-core machine the Makefile runs two benches at a time, and
+the CPU time alone sets about 92 minutes. The three transfer runs (18 to 19 minutes each, with the
+control logic in d_cosim) and the sixteen model characterisations (3 to 4 minutes each) take more
+than half of it (design notes, "Two-core budget").
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It
 runs the benches at the specification's corners and holds each figure to the locked limits in
