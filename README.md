@@ -150,8 +150,11 @@ so a resized device needs no hand edit. The start stages, the arbiters with thei
 the stop stages lie in three rows, the stop row a mirror image of the start row, with a column
 pitch of 6.86 um. Each tap is a short met1 run to the next stage and a straight drop to its
 arbiter. Bias, reset and supply rails cross the rows, the line decoupling sits in rows above and
-below, and a substrate tap ring surrounds the array. signoff measures 32,148 um2 for the drawn
-cell in the run above. `make plots` draws doc/vernier_array_layout.png.
+below, and a substrate tap ring surrounds the array. In every column a met2 strap ties each row's
+vbn track to its decoupling line, and the outer vdd and vss rails are tied to met3 straps, so the
+far columns see well under a millivolt of vbn drop by hand estimate (design notes, "Resistance of
+the bias tracks and rails"). signoff measures 32,148 um2 for the drawn cell in the run above.
+`make plots` draws doc/vernier_array_layout.png.
 
 ![vernier_array layout](doc/vernier_array_layout.png)
 
