@@ -905,10 +905,12 @@ Two-core budget
   =====================  =====  ===============  ===============
 
   The macro's rows took 2,192 s of wall time and its three faults 218 s, and the array's
-  configuration 289 s with its fault. Every run was a quarter to a third faster than the single
+  configuration 289 s with its fault. A second clean-clone run, of commit 8907b43 (documents and
+  reasons only), printed the same values.csv in both configurations and took 39.8 minutes and
+  163 CPU minutes, the macro's rows 1,933 s. Every run was a quarter to a third faster than the single
   runs in the table above, which shared the machine with eight or more other runs, so the CPU time
   of a bench follows the load on the memory as well as its own length. On a two-core machine the
-  Makefile runs two at once, and the CPU time alone sets about 92 minutes, inside the 120 minutes
+  Makefile runs two at once, and the CPU time alone sets 82 to 92 minutes, inside the 120 minutes
   of CI, but the run still misses the budget of 150 CPU minutes and 40 minutes on eight cores,
   and stands in signoff/pending as ci_cpu_time. The transfer runs and the fifteen mismatch
   characterisations of rows inl and dnl take more than half of it. The trim settling bench shows

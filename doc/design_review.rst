@@ -236,8 +236,8 @@ sign-off run" is the ``signoff run`` of both configurations named in the README.
        its eleven transients, and solver tolerances and step limits were measured against a 5 ps
        reference (design notes, "Two-core budget"). None of them keeps the figures and saves more
        than a few per cent, and the CI still takes more than 150 CPU minutes.
-     - the sign-off run of commit 8e9c364, 184 CPU minutes and 44.5 minutes on eight cores, per
-       bench in the design notes; ci_cpu_time in signoff/pending.
+     - the sign-off runs of commits 8e9c364 and 8907b43, 184 and 163 CPU minutes and 44.5 and
+       39.8 minutes on eight cores, per bench in the design notes; ci_cpu_time in signoff/pending.
    * - 28
      - The vbn tracks (about 390 ohm) and the outer rails (about 115 ohm) were fed from the west
        end only, which capacitance-only extraction cannot show: by hand 5-6 mV of vbn dip and
