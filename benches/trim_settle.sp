@@ -93,7 +93,7 @@ cw_done done 0 2f   $ route to the control logic, estimated
 
 .control
 * SETTLE COUNT AND STEPS
-* settle is the count under test and must equal settle_cycles above. Each step runs twice, stepped
+* settle is the count under test, and each run sets settle_cycles from it. Each step runs twice, stepped
 * and held at its final code, and the held run is the reference. It keeps the stepped run's wait
 * and conversions, because a reference converted right after the operating point differs from
 * one after a long idle time by more than the settling error.
