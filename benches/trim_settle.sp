@@ -42,9 +42,10 @@ rstop stop_source stop 50
 
 * TIME POINTS
 * The settling wait runs with steps of up to 1 ns, since only the bias lines move. From 1 ns before
-* the first conversion, for 38 ns, this source's corners put a time point every 20 ps, the step
-* limit of the array and transfer benches, so the two conversions are timed as finely as there. It
-* drives nothing but its own resistor.
+* the first conversion, for 38 ns, this source has a corner every 20 ps, the step limit of the array
+* and transfer benches. ngspice takes the first step after each corner at a tenth of the spacing and
+* at first order, which gave about 4.5 time points every 20 ps in a small test deck, finer than
+* there. It drives nothing but its own resistor.
 vpace pace 0 pulse(0 1 {first_launch - 1n} 20p 20p 20p 80p 475)
 rpace pace 0 1k
 

@@ -913,10 +913,52 @@ Two-core budget
   Makefile runs two at once, and the CPU time alone sets 82 to 92 minutes, inside the 120 minutes
   of CI, but the run still misses the budget of 150 CPU minutes and 40 minutes on eight cores,
   and stands in signoff/pending as ci_cpu_time. The transfer runs and the fifteen mismatch
-  characterisations of rows inl and dnl take more than half of it. The trim settling bench shows
-  one way to cut the quiet parts of a long run without moving the points of a conversion: a step
-  limit of 1 ns with a source that drives only its own resistor and puts a breakpoint every 20 ps
-  over the conversions. Its effect on the figures of the row benches has not been measured.
+  characterisations of rows inl and dnl take more than half of it.
+
+  Three more attempts followed, at tt_027C_1v80 on the decks that ``signoff sim`` wrote from commit
+  63705ee, each copy run with ``ngspice -b`` in a folder of its own (two to seven runs on the
+  machine), and judged against the same decks with a 5 ps step limit:
+
+  4. Time-step pace. A step limit of 1 ns, with the step held near 20 ps only over each conversion.
+     A pulse source with a corner every 20 ps, as in the trim settling bench, gives about 4.5 time
+     points every 20 ps in a small test deck, because ngspice cuts the first step after every
+     breakpoint to a tenth of the breakpoint spacing and restarts at first order. Three 1 pF
+     capacitors on sines 120 degrees apart, gated over the conversions, let the truncation error
+     set steps of 17-24 ps instead (7 GHz at the default trtol, 2.4-2.9 GHz at trtol 1). The
+     stretches between conversions then fell to one time point a nanosecond, but:
+
+     - in the transfer deck a quarter of the paced points were rejected, and the run took 15,460
+       attempted points and 1,070 s against 15,431 points and 1,057 s with the 20 ps limit;
+     - in the tap deck the quiet stretch is only 5 of 35.5 ns (1,837 points against 1,860). A
+       40 ps pace over the discarded conversion cut the transient by 15 % and gave an LSB of 24.012
+       ps (24.160 ps at 5 ps, 23.970 ps at 20 ps), but with no pace there the LSB moved to
+       24.501 ps: the state that the first conversion leaves on the bias moves the measured one,
+       so that conversion needs the same step;
+     - in the droop deck the run took 445 s against 505 s, and the shift before the start edge
+       moved from 0.764 to 0.805 LSB (0.844 LSB at 5 ps).
+
+  5. Device bypass (``.option bypass=1``), where a device whose terminal voltages moved less than
+     the tolerances keeps its last evaluation. The tap deck's transient fell from 152 s to 129 s,
+     and its LSB (24.033 ps) and column error (0.370 ps rms) came closer to the 5 ps reference;
+     the transfer deck fell from 1,046 s to 893 s, with an LSB of 24.17 ps against 23.93 ps and
+     code 49 for c7 against 50. But the droop shift moved from 0.764 to 0.984 LSB (0.844 LSB at
+     5 ps), and in the model bench three of the five mismatch samples at tt_027C_1v80 ended with a
+     start line no slower than the stop line (sample 1: LSB -1.42 ps against 32.9 ps without
+     bypass). The bias rails settle through exactly such small moves, which bypass holds back.
+  6. Step limit and trtol together on the tap deck: trtol=1 with a 40 ps or 60 ps limit took more
+     points than the 20 ps limit (2,155 and 2,090 against 1,860) and doubled the column error
+     (0.855 and 0.769 ps rms against 0.433); trtol=3 with 40 ps gave 2.911 ps rms; the default
+     trtol with 25 ps cut the transient by 16 % but moved the LSB to 23.886 ps and the stop line to
+     7.666 ns (7.630 ns at 20 ps, 7.559 ns at 5 ps).
+
+  None of the three is adopted. The droop deck at 5 ps gave shifts of +0.844, -0.190 and +0.059
+  LSB against +0.764, -0.218 and +0.085 LSB at 20 ps, so the 20 ps limit holds the droop row to
+  0.08 LSB. Two smaller savings remain untried: the droop bench's aiming run is 87 s of its
+  400 s of transient, and could become the discarded first conversion of the main run if the
+  transient were stopped there and its sources altered; and the arbiter search could read q
+  sooner than 1.5 ns after the ramps. In this round the load on the machine added little: the
+  transfer deck took 1,046 s with three runs on the machine and 1,118 s under ``signoff sim``
+  with seven.
 
 The notes below are from the first landing, on the schematic with the default solver.
 
