@@ -915,9 +915,10 @@ Two-core budget
   and stands in signoff/pending as ci_cpu_time. The transfer runs and the fifteen mismatch
   characterisations of rows inl and dnl take more than half of it.
 
-  Three more attempts followed, at tt_027C_1v80 on the decks that ``signoff sim`` wrote from commit
-  63705ee, each copy run with ``ngspice -b`` in a folder of its own (two to seven runs on the
-  machine), and judged against the same decks with a 5 ps step limit:
+  Five more attempts followed on the working tree of commit 63705ee, at tt_027C_1v80 unless said
+  otherwise. Copies of the decks that ``signoff sim`` wrote were run with ``ngspice -b``, each in a
+  folder of its own, with two to seven runs on the machine, and judged against the same decks with
+  a 5 ps step limit where one was run:
 
   4. Time-step pace. A step limit of 1 ns, with the step held near 20 ps only over each conversion.
      A pulse source with a corner every 20 ps, as in the trim settling bench, gives about 4.5 time
@@ -951,14 +952,28 @@ Two-core budget
      trtol with 25 ps cut the transient by 16 % but moved the LSB to 23.886 ps and the stop line to
      7.666 ns (7.630 ns at 20 ps, 7.559 ns at 5 ps).
 
-  None of the three is adopted. The droop deck at 5 ps gave shifts of +0.844, -0.190 and +0.059
-  LSB against +0.764, -0.218 and +0.085 LSB at 20 ps, so the 20 ps limit holds the droop row to
-  0.08 LSB. Two smaller savings remain untried: the droop bench's aiming run is 87 s of its
-  400 s of transient, and could become the discarded first conversion of the main run if the
-  transient were stopped there and its sources altered; and the arbiter search could read q
-  sooner than 1.5 ns after the ramps. In this round the load on the machine added little: the
-  transfer deck took 1,046 s with three runs on the machine and 1,118 s under ``signoff sim``
-  with seven.
+  The droop deck at 5 ps gave shifts of +0.844, -0.190 and +0.059 LSB against +0.764, -0.218 and
+  +0.085 LSB at 20 ps, so the 20 ps limit holds the droop row to 0.08 LSB. Two shorter decks
+  followed:
+
+  7. Droop bench in one transient. Its aiming run is 87 s of its 400 s of transient. The aiming
+     conversion became the discarded first conversion of the main run: the transient stopped at
+     21.92 ns, the stop source and the supply's droop edges were altered to the mid-scale interval
+     (``alter`` on a stopped transient takes effect on ``resume``, checked on a small deck first),
+     and it went on. Run with ``signoff sim`` at each corner, it took 384 s against 505 s at
+     tt_027C_1v80, but the droop row read
+     0.684, 1.644 and 1.174 LSB at tt_027C_1v80, ss_n20C_1v71 and ff_105C_1v89 against 0.764,
+     1.611 and 0.986 LSB in the clean-clone run of commit 8e9c364. The 0.19 LSB at the fast corner
+     is more than the step limit's own error at tt, and no reference was run there, so the bench
+     keeps its two runs.
+  8. Arbiter search read sooner. Reading q 0.7 or 0.9 ns after the ramps, instead of 1.5 ns, cut
+     the arbiter deck's transient from 38 s to 17 s and 22 s at tt_027C_1v80, but moved the 63
+     offsets by 2.49 and 0.70 ps on average: a copy near its offset is still resolving then. The
+     deck keeps its read time.
+
+  None of attempts 4 to 8 is adopted. In this round the load on the machine added little: the
+  transfer deck took 1,046 s of transient with three runs on the machine, and 1,118 s of wall time
+  under ``signoff sim`` with seven.
 
 The notes below are from the first landing, on the schematic with the default solver.
 

@@ -234,10 +234,11 @@ sign-off run" is the ``signoff run`` of both configurations named in the README.
      - serious
      - Not yet fixed. The bench runs follow the cores and memory, the arbiter search saves one of
        its eleven transients, and solver tolerances, step limits, a time-step pace over the
-       conversions and device bypass were measured against 5 ps references (design notes,
-       "Two-core budget"). None of them keeps the figures and saves more than a few per cent;
-       bypass saved 15 % but moved the droop row and broke three of five mismatch samples. The CI
-       still takes more than 150 CPU minutes.
+       conversions and device bypass were measured against 5 ps references, and the droop bench
+       in one transient and an earlier arbiter read against the figures they replace (design
+       notes, "Two-core budget"). None of them keeps the figures and saves more than a few per
+       cent; bypass saved 15 % but moved the droop row and broke three of five mismatch samples.
+       The CI still takes more than 150 CPU minutes.
      - the sign-off runs of commits 8e9c364 and 8907b43, 184 and 163 CPU minutes and 44.5 and
        39.8 minutes on eight cores, per bench in the design notes; ci_cpu_time in signoff/pending.
    * - 28
