@@ -3,8 +3,11 @@ Bias chain start-up from zero state
 .include spice/vernier_array.spice
 .include benches/typical_trim.spice
 
-* KLU keeps the ramp with the extracted array as load inside the bench's time limit
-.option klu
+* KLU keeps the ramp with the extracted array as load inside the bench's time limit. The
+* transient starts from zero state (uic), and the trapezoidal rule rang on the bias resistor's
+* junction diodes in the first nanoseconds of the ramp at ss, -20 C and 1.89 V until the time step
+* fell below its minimum; Gear's second order damps that and keeps the start-up.
+.option klu method=gear
 
 * SUPPLY
 * The dc value feeds the operating point and the ramp feeds the transient.

@@ -475,7 +475,7 @@ Crossings
   figure                         slow_hot       fast_cold      fast_low       slow_high
   ============================== ============== ============== ============== ==============
   least headroom (mV), device    33.3, xmcstop  158.6, xmpstop1 -49.0, xmcstop 119.6, xmpstop1
-  startup settle (%)             0.0013         0.0029         0.0014         not measured
+  startup settle (%)             0.0013         0.0029         0.0014         0.011 (Gear)
   loop gain peak (dB)            -5.66          -5.56          -5.55          -5.78
   conditioner delay / edge (ps)  83.4 / 39.0    68.4 / 33.6    76.7 / 37.4    80.4 / 36.5
   array LSB (ps), extracted      19.87          29.16          21.43          23.99
@@ -491,9 +491,19 @@ Crossings
     A wider stop diode or a lower cascode gate is the lever. It moves every row and was not tried in
     this round, so the case stands in signoff/pending.
   - The startup transient at slow_high stopped at 1.61 ns with "Timestep too small" at node
-    xbias.xcore.degen, so start-up there is not measured. The operating point was sound (I_ref
-    8.94 uA). Whether the cause is the bench's numerics or the circuit was not found; it stands in
-    signoff/pending.
+    xbias.xcore.degen, so start-up there was not measured; the operating point was sound (I_ref
+    8.94 uA). Rerun on commit dd98430 with ``signoff sim -j 1``, the solver was found at fault,
+    not the circuit. With the bias resistor (res_generic_nd) replaced by an ideal 30 kohm resistor
+    the same transient ran through. With the resistor kept and a ramp that starts 1 ns late, it
+    stopped at 32 ps with the same message at xbias.xcore.pgate while the supply was still at
+    zero. The transient starts from zero state (uic), and the resistor's junction diodes to the
+    substrate, at zero bias, made the trapezoidal rule ring until the step fell below its minimum.
+    The startup bench now integrates with Gear's method (``.option method=gear``), which damps
+    that. At slow_high start-up then settles to 0.011 % (I_ref 8.94 uA), at slow_hot, fast_cold
+    and fast_low to 0.0013, 0.0035 and 0.0032 %, and at the three corners the startup row reads
+    0.0023, 0.512 and 0.0013 % against 0.0023, 0.50 and 0.0013 % with the trapezoidal rule. The
+    planted start-up fault still fails the row with Gear's method: 100 % at tt_027C_1v80 and
+    ss_n20C_1v71 (0.0013 % at ff_105C_1v89, where leakage starts the loop).
   - The array drew 1.60 mW at slow_hot. The power row holds at typical only.
   - The stage bench's column slices carry no wire, so their LSBs (16.9 ps at slow_hot) are lower
     bounds. The extracted array gave 19.9 ps there.
