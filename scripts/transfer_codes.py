@@ -48,10 +48,38 @@ def failures(conversions, outputs):
 
 
 def first_taps(labels):
+    """Name and taps of the first label with taps."""
     for name, entry in labels.items():
         if entry.taps:
-            return entry.complete_taps(name)
+            return name, entry.complete_taps(name)
     raise RecordError("no taps records")
+
+
+def offset(taps, taps_interval, conversions):
+    """Code of the transfer's line at zero interval, the arbiters' threshold and its bracket (ps).
+
+    With the stop line launched taps_interval after the start line, the edges meet at stage k at
+    the interval skew[k] = start tap - stop tap + taps_interval, and code k begins at
+    skew[k] + threshold, where the threshold is how far the start edge must lead for an arbiter to
+    read 1. A conversion at interval d with code c (0 < c < 63, no bubble) puts the threshold at or
+    above d - skew[c + 1] and below d - skew[c]; the midpoint of the brackets' overlap is taken.
+    The least-squares line through the 63 transitions, code k at a + b k, reads -a / b at zero
+    interval: 0 when code k begins at k LSB, negative when the codes read low."""
+    skew = [taps[k][0] - taps[k][1] + taps_interval for k in range(STAGES + 1)]
+    inside = [c for c in conversions if 0 < c.code < STAGES and not c.bubbled]
+    if not inside:
+        return None
+    low = max(c.interval_ps - skew[c.code + 1] for c in inside)
+    high = min(c.interval_ps - skew[c.code] for c in inside)
+    threshold = (low + high) / 2
+    codes = range(1, STAGES + 1)
+    transitions = [skew[k] + threshold for k in codes]
+    mean_code = sum(codes) / STAGES
+    mean_time = sum(transitions) / STAGES
+    slope = (sum((k - mean_code) * (t - mean_time) for k, t in zip(codes, transitions))
+             / sum((k - mean_code) ** 2 for k in codes))
+    intercept = mean_time - slope * mean_code
+    return -intercept / slope, threshold, high - low
 
 
 def window(labels, conversions):
@@ -78,7 +106,11 @@ def figures(labels):
     at_zero = [c for c in conversions if c.interval_ps == 0]
     if len(at_zero) != 1:
         raise RecordError(f"{len(at_zero)} conversions at interval 0, expected exactly one")
-    taps = tap_figures(first_taps(labels))
+    taps_name, tap_times = first_taps(labels)
+    if labels[taps_name].conversion is None:
+        raise RecordError(f"label {taps_name}: taps without a conversion record")
+    taps = tap_figures(tap_times)
+    centre = offset(tap_times, labels[taps_name].conversion.interval_ps, conversions)
     lsb = taps["lsb_ps"]
     done_margin, line_margin, longest, latest_done = window(labels, conversions)
 
@@ -107,9 +139,20 @@ def figures(labels):
         lines.append(f"{name} late {int(late)} valid {int(valid)} {' '.join(kinds[name]) or 'ok'}")
 
     errors = sum(1 for found in kinds.values() if found)
+    if centre is None:
+        lines.append("note: no conversion with 0 < code < 63 brackets the arbiters' threshold, so "
+                     "offset_lsb is not given")
+    elif centre[2] < 0:
+        lines.append(f"note: the codes bracket the arbiters' threshold {-centre[2]:.3g} ps apart; "
+                     "the midpoint is used")
     lines += [
         f"code_errors = {errors}",
         f"offset_code = {at_zero[0].code}",
+    ]
+    if centre is not None:
+        lines += [f"offset_lsb = {centre[0]:.4g}", f"threshold_ps = {centre[1]:.4g}",
+                  f"threshold_bracket_ps = {centre[2]:.4g}"]
+    lines += [
         f"lsb_ps = {lsb:.4g}",
         f"t1_ps = {taps['t1_ps']:.4g}",
         f"t2_ps = {taps['t2_ps']:.4g}",

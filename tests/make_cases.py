@@ -112,6 +112,18 @@ write('droop_tap_gap.log', [l for l in short if not (l.startswith('taps between 
 clean_lines = (CASES / 'transfer_clean.log').read_text().splitlines()
 write('transfer_no_zero.log', [l for l in clean_lines if not l.startswith('conversion c2 ')])
 write('transfer_no_taps.log', [l for l in clean_lines if not l.startswith('taps ')])
+write('transfer_taps_no_conversion.log', [l.replace('taps c1 ', 'taps c0 ') for l in clean_lines])
+# the clean transfer's taps with an arbiter threshold of 120 ps instead of 40 ps: code k begins at
+# 24 k + 20 ps, so the line through the transitions reads -20 / 24 LSB at zero interval
+late_threshold = {'c2': 0, 'c3': 7, 'c4': 15, 'c5': 24, 'c6': 32, 'c7': 40}
+lines = []
+for l in clean_lines:
+    words = l.split()
+    if words and words[0] in ('conversion', 'logic') and words[1] in late_threshold:
+        code = late_threshold[words[1]]
+        l = f"conversion {words[1]} {words[2]} {bits(code)}" if words[0] == 'conversion' else logic(words[1], code)
+    lines.append(l)
+write('transfer_offset_low.log', lines)
 write('transfer_no_done.log', [l for l in clean_lines if not l.startswith('completion c5 ')])
 write('transfer_no_release.log', [l for l in clean_lines if not l.startswith('release c7 ')])
 # the logic: c3 not valid, c5 one code off the arbiters, c10 valid where it must set late

@@ -95,3 +95,46 @@ def test_straight_taps_have_no_tap_inl():
 ])
 def test_missing_window_record_fails(case, message):
     fails(run(CASES / case), message)
+
+
+def test_offset_is_the_transition_line_at_zero_interval():
+    # code k begins at 24 k - 60 ps with a 40 ps threshold: the line reads +2.5 LSB at zero interval
+    found = figures(run(CASES / "transfer_clean.log"))
+    assert found["offset_lsb"] == pytest.approx(2.5)
+    assert found["threshold_ps"] == pytest.approx(40.0)
+    assert found["threshold_bracket_ps"] == pytest.approx(8.0)
+
+
+def test_late_threshold_gives_a_negative_offset():
+    # code k begins at 24 k + 20 ps: the codes read low and the offset is -20 / 24 LSB
+    found = figures(run(CASES / "transfer_offset_low.log"))
+    assert found["offset_lsb"] == pytest.approx(-20 / 24, abs=1e-3)
+    assert found["threshold_ps"] == pytest.approx(120.0)
+
+
+def test_offset_does_not_follow_the_taps_conversion():
+    # the same codes with the taps taken at another interval give the same offset
+    assert figures(run(CASES / "transfer_late.log"))["offset_lsb"] == pytest.approx(2.5)
+
+
+def test_offset_does_not_follow_the_order_of_the_records(tmp_path):
+    lines = (CASES / "transfer_clean.log").read_text().splitlines()
+    reordered = tmp_path / "reordered.log"
+    reordered.write_text("\n".join(lines[:1] + lines[:0:-1]) + "\n")
+    assert figures(run(reordered))["offset_lsb"] == pytest.approx(2.5)
+
+
+def test_inconsistent_codes_are_noted():
+    result = run(CASES / "transfer_faulty.log")
+    assert "bracket the arbiters' threshold 40 ps apart" in result.stdout
+    assert figures(result)["threshold_bracket_ps"] == pytest.approx(-40.0)
+
+
+def test_no_bracketing_conversion_gives_no_offset():
+    result = run(CASES / "transfer_no_line.log")
+    assert "offset_lsb is not given" in result.stdout
+    assert "offset_lsb" not in figures(result)
+
+
+def test_taps_without_their_conversion_fail():
+    fails(run(CASES / "transfer_taps_no_conversion.log"), "taps without a conversion record")
