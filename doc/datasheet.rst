@@ -100,7 +100,7 @@ Input requirements
 Results
 -------
 
-Every figure below comes from one ``bash .ci/run`` in a clean clone of commit 8e9c364
+Every figure below comes from one ``bash .ci/run`` in a clean clone of commit f51726e
 (``signoff run`` on both configurations). The transistor rows simulate the drawn array extracted
 with capacitance only, with the conditioners, bias and mirror on their schematics with estimated
 wire loads. The model rows come from the model characterised at the same corner and mismatch
@@ -115,10 +115,18 @@ which gate nothing, are missed and printed as unmet.
 Open items stand in signoff/pending. Beyond the rows, the crossings of the supply and temperature
 ranges put the stop line's mirror cascode out of saturation hot at 1.71 V (-49 mV of VDS - VDS,sat
 at ff, 105 C), although the array still converts there (design notes, "Mismatch and crossings",
-runs on the circuits of commit 8c564b8). Over the five mismatch samples of the same run the line
+runs on the circuits of commit 8c564b8). The bias starts up at all four crossings, 0.011 % at ss,
+-20 C and 1.89 V (circuits of commit bfa9527, whose startup bench integrates with Gear's method). Over the five mismatch samples of the same run the line
 LSB spreads from 20.1 to 32.9 ps at tt_027C_1v80 (sigma 5.5 ps), 18.7 to 34.5 ps at ss_n20C_1v71
 (6.8 ps) and 19.0 to 28.6 ps at ff_105C_1v89 (4.1 ps) before trim, and the stop line reaches
 9.43 ns at ss_n20C_1v71, past the 9.0 ns of row stop_line.
+
+Offset before trim: the code at zero interval reads 0 at every corner, since a code cannot go below
+0. The line through the 63 transitions (each column's tap meeting point plus the arbiters'
+threshold, which the transfer bench's codes bracket) reads -1.92, -1.23 and -2.58 LSB at zero
+interval at tt_027C_1v80, ss_n20C_1v71 and ff_105C_1v89: the codes read low by that much, mostly
+from the arbiters' threshold of 42.5, 25.2 and 50.9 ps. A user who needs the interval subtracts
+the offset; the macro does not yet centre it.
 
 Trim
 ----
@@ -151,8 +159,8 @@ ss_n20C_1v71 (design notes, "Trim settling").
 Power
 -----
 
-At 50 MHz the macro draws 1.479 mW at tt_027C_1v80 (row power, at most 1.5 mW), 1.250 mW at
-ss_n20C_1v71 and 1.959 mW at ff_105C_1v89, averaged over the eight conversions of the transfer
+At 50 MHz the macro draws 1.487 mW at tt_027C_1v80 (row power, at most 1.5 mW), 1.256 mW at
+ss_n20C_1v71 and 1.969 mW at ff_105C_1v89, averaged over the eight conversions of the transfer
 bench. The bias and mirror take 275 uW of it at tt (212 and 352 uW at ss and ff), from the startup
 bench's operating point with the array on a supply branch of its own. The rest is the switching of
 the two lines, the arbiters and the line reset drivers. The control logic is not included.

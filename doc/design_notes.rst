@@ -498,12 +498,12 @@ Crossings
     stopped at 32 ps with the same message at xbias.xcore.pgate while the supply was still at
     zero. The transient starts from zero state (uic), and the resistor's junction diodes to the
     substrate, at zero bias, made the trapezoidal rule ring until the step fell below its minimum.
-    The startup bench now integrates with Gear's method (``.option method=gear``), which damps
-    that. At slow_high start-up then settles to 0.011 % (I_ref 8.94 uA), at slow_hot, fast_cold
-    and fast_low to 0.0013, 0.0035 and 0.0032 %, and at the three corners the startup row reads
-    0.0023, 0.512 and 0.0013 % against 0.0023, 0.50 and 0.0013 % with the trapezoidal rule. The
-    planted start-up fault still fails the row with Gear's method: 100 % at tt_027C_1v80 and
-    ss_n20C_1v71 (0.0013 % at ff_105C_1v89, where leakage starts the loop).
+    The startup bench now integrates with Gear's method (``.option method=gear``), which damps that.
+    On the tree of commit bfa9527, at slow_high start-up then settles to 0.011 % (I_ref 8.94 uA), at
+    slow_hot, fast_cold and fast_low to 0.0013, 0.0035 and 0.0032 %, and at the three corners the
+    startup row reads 0.0023, 0.512 and 0.0013 % against 0.0023, 0.50 and 0.0013 % with the
+    trapezoidal rule. The planted start-up fault still fails the row with Gear's method: 100 % at
+    tt_027C_1v80 and ss_n20C_1v71 (0.0013 % at ff_105C_1v89, where leakage starts the loop).
   - The array drew 1.60 mW at slow_hot. The power row holds at typical only.
   - The stage bench's column slices carry no wire, so their LSBs (16.9 ps at slow_hot) are lower
     bounds. The extracted array gave 19.9 ps there.
@@ -984,6 +984,17 @@ Two-core budget
   None of attempts 4 to 8 is adopted. In this round the load on the machine added little: the
   transfer deck took 1,046 s of transient with three runs on the machine, and 1,118 s of wall time
   under ``signoff sim`` with seven.
+
+  The clean-clone run of commit f51726e (the row benches of commit 8907b43, with the startup bench
+  on Gear's method and three more figures printed by the transfer bench's script) took 48.6 minutes
+  of wall time and 199 CPU minutes, the macro's rows 2,385 s of wall time and its faults 237 s. Its
+  results table (doc/results_table.rst, from its values.csv) differs from that of commit 8e9c364
+  only in the startup row. From the file times of its run folders, transfer took 1,121-1,164 s a
+  run, model 213-272 s, droop 436-492 s, agreement 1,016 s, tempco 312 s, startup 61-93 s and flow
+  137 s: against the run of commit 8e9c364, model 9-17 %, agreement 19 % and tempco 31 % longer,
+  transfer 2-4 % longer and droop 4 % shorter. The same work has now taken 163, 184 and 199 CPU
+  minutes in three clean-clone runs, a spread of a fifth from the machine alone, and a two-core
+  machine would need 82 to 100 minutes for it.
 
 The notes below are from the first landing, on the schematic with the default solver.
 

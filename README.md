@@ -36,7 +36,7 @@ trim table.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` in a clean clone of commit 8e9c364 with an empty
+Every figure below comes from one `bash .ci/run` in a clean clone of commit f51726e with an empty
 HOME (`signoff run` on signoff/selkie_vernier.toml and signoff/vernier_array.toml). The array's
 configuration ended SIGNOFF PASS. The macro's ended SIGNOFF OPEN: every row of the specification
 is met, and the two rows that fail, line_lsb_sigma and stop_line, are the project's own rows on the
@@ -52,7 +52,7 @@ mismatch sample. doc/datasheet.rst holds the same figures, generated from the ru
 | range (ns) | at least 1.0 | 1.507 | 1.510 | 1.382 | extracted | met |
 | lsb (ps) | 16 to 35 | 23.93 | 23.96 | 21.93 | extracted | met |
 | droop (LSB) | at most 2 | 0.764 | 1.611 | 0.986 | extracted | met |
-| startup (%) | at most 10 | 0.0023 | 0.50 | 0.0013 | extracted array as load | met |
+| startup (%) | at most 10 | 0.0023 | 0.51 | 0.0013 | extracted array as load | met |
 | power (mW) | at most 1.5 | 1.487 | | | extracted | met, with 0.9 % margin |
 | inl (LSB), worst of five samples | at most 1.5 | 0.969 | 1.322 | 0.703 | model | met |
 | agreement (LSB) | at most 1 | 0 | | | model and extracted | met |
@@ -88,14 +88,21 @@ The same run printed these figures, which no row holds:
 | t2, stop stage delay (ps) | 121.0 | 148.5 | 103.8 |
 | dnl_taps_lsb, tap-crossing DNL without mismatch | 0.062 | 0.056 | 0.077 |
 | offset_code, code at zero interval before trim | 0 | 0 | 0 |
+| offset_lsb, line through the 63 transitions at zero interval, before trim | -1.92 | -1.23 | -2.58 |
+| arbiter threshold that the codes bracket (ps), and the bracket's width | 42.5, 1.2 | 25.2, 2.5 | 50.9, 5.2 |
 | done_ns, launch to the latest done toggle | 10.59 | 12.44 | 9.45 |
 | logic codes at -0.1, 0, 0.25, 0.5, 0.75, 1.0, 1.25 and 2.6 ns | 0 0 8 19 29 39 50 63 | 0 0 9 19 30 40 50 63 | 0 0 8 20 31 43 54 63 |
 | supply power at the corner (mW) | 1.487 | 1.256 | 1.969 |
 | I_ref (uA) | 10.11 | 8.30 | 12.09 |
 | bias and mirror power (uW) | 275 | 212 | 352 |
 
-The range is 63 LSB at every corner, since every done toggle came at least 7.4 ns before the
-capture. Conversions c9 (no stop edge) and c10 (stop edge 14 ns after launch) set late at every
+offset_code cannot read below 0, so the transfer bench also prints offset_lsb: each code's
+transition is the interval at which its column's taps meet plus the arbiters' threshold, which the
+five conversions with 0 < code < 63 bracket, and the least-squares line through the 63 transitions
+is read at zero interval (scripts/transfer_codes.py). Before trim the codes read 1.2 to 2.6 LSB
+low, the threshold's own 25-51 ps being most of it, and the offset moves by 1.35 LSB over the
+corners; it is not yet centred. The range is 63 LSB at every corner, since every done toggle came
+at least 7.4 ns before the capture. Conversions c9 (no stop edge) and c10 (stop edge 14 ns after launch) set late at every
 corner. The agreement bench's eight codes were equal (3, 9, 16, 23, 30, 37, 44 and 53 from both).
 The power at tt (0.9 % under its row, 7.6 uW of it from the array's new rail straps) and the INL at
 ss_n20C_1v71 (12 % under) are the tightest met rows. signoff/pending lists the unmet own rows, the
@@ -175,14 +182,16 @@ run in CI. The line_bias bench (`signoff sim signoff/selkie_vernier.toml line_bi
 shows the bias chain's spread over mismatch in seconds. `make plots` draws the layout picture and
 the datasheet's curves from the last sign-off run in build/signoff.
 
-CI took 44.5 minutes of wall time and 184 CPU minutes (user and system time of the whole
-`.ci/run`) on this machine's 8 cores in the run of commit 8e9c364, with six ngspice runs at a time,
-and 39.8 minutes and 163 CPU minutes in a second clean-clone run, of commit 8907b43, which printed
-the same figures in both configurations' values.csv. The two-core budget is 150 CPU minutes and
-40 minutes on 8 cores, so the CPU time misses it and stands in signoff/pending as ci_cpu_time. On a two-core machine the Makefile runs two benches at a time, and
-the CPU time alone sets 82 to 92 minutes. The three transfer runs (18 to 19 minutes each, with the
-control logic in d_cosim) and the sixteen model characterisations (3 to 4 minutes each) take more
-than half of it (design notes, "Two-core budget").
+CI took 48.6 minutes of wall time and 199 CPU minutes (user and system time of the whole
+`.ci/run`) on this machine's 8 cores in the run of commit f51726e, with six ngspice runs at a time.
+Earlier clean-clone runs of the same benches took 44.5 minutes and 184 CPU minutes (commit 8e9c364)
+and 39.8 minutes and 163 CPU minutes (commit 8907b43), so the same work varies by about a fifth
+from run to run on this machine. The two-core budget is 150 CPU minutes and 40 minutes on 8 cores,
+so the run misses it and stands in signoff/pending as ci_cpu_time. On a two-core machine the
+Makefile runs two benches at a time, and the CPU time alone sets 82 to 100 minutes. The three
+transfer runs (19 minutes each, with the control logic in d_cosim) and the sixteen model
+characterisations (3.5 to 4.5 minutes each) take more than half of it (design notes, "Two-core
+budget").
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It
 runs the benches at the specification's corners and holds each figure to the locked limits in
