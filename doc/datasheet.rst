@@ -114,19 +114,20 @@ which gate nothing, are missed and printed as unmet.
 
 Open items stand in signoff/pending. Beyond the rows, the crossings of the supply and temperature
 ranges put the stop line's mirror cascode out of saturation hot at 1.71 V (-49 mV of VDS - VDS,sat
-at ff, 105 C), although the array still converts there (design notes, "Mismatch and crossings",
-runs on the circuits of commit 8c564b8). The bias starts up at all four crossings, 0.011 % at ss,
--20 C and 1.89 V (circuits of commit bfa9527, whose startup bench integrates with Gear's method). Over the five mismatch samples of the same run the line
-LSB spreads from 20.1 to 32.9 ps at tt_027C_1v80 (sigma 5.5 ps), 18.7 to 34.5 ps at ss_n20C_1v71
-(6.8 ps) and 19.0 to 28.6 ps at ff_105C_1v89 (4.1 ps) before trim, and the stop line reaches
-9.43 ns at ss_n20C_1v71, past the 9.0 ns of row stop_line.
+at ff, 105 C), although the array still converts there (design notes, "Mismatch and crossings", runs
+on the circuits of commit 8c564b8). The bias starts up at all four crossings, 0.011 % at ss, -20 C
+and 1.89 V (circuits of commit bfa9527, whose startup bench integrates with Gear's method). Over the
+five mismatch samples of the same run the line LSB spreads from 20.1 to 32.9 ps at tt_027C_1v80
+(sigma 5.5 ps), 18.7 to 34.5 ps at ss_n20C_1v71 (6.8 ps) and 19.0 to 28.6 ps at ff_105C_1v89 (4.1
+ps) before trim, and the stop line reaches 9.43 ns at ss_n20C_1v71, past the 9.0 ns of row
+stop_line.
 
-Offset before trim: the code at zero interval reads 0 at every corner, since a code cannot go below
-0. The line through the 63 transitions (each column's tap meeting point plus the arbiters'
-threshold, which the transfer bench's codes bracket) reads -1.92, -1.23 and -2.58 LSB at zero
-interval at tt_027C_1v80, ss_n20C_1v71 and ff_105C_1v89: the codes read low by that much, mostly
-from the arbiters' threshold of 42.5, 25.2 and 50.9 ps. A user who needs the interval subtracts
-the offset; the macro does not yet centre it.
+Offset before trim: the code at zero interval reads 0 at every corner, since no code lies below 0.
+The line through the 63 transitions (each column's tap meeting point plus the arbiters' threshold,
+which the transfer bench's codes bracket) reads -1.92, -1.23 and -2.58 LSB at zero interval at
+tt_027C_1v80, ss_n20C_1v71 and ff_105C_1v89: the codes read low by that much, mostly from the
+arbiters' threshold of 42.5, 25.2 and 50.9 ps. A user who needs the interval subtracts the offset;
+the macro does not yet centre it.
 
 Trim
 ----

@@ -99,14 +99,14 @@ The same run printed these figures, which no row holds:
 offset_code cannot read below 0, so the transfer bench also prints offset_lsb: each code's
 transition is the interval at which its column's taps meet plus the arbiters' threshold, which the
 five conversions with 0 < code < 63 bracket, and the least-squares line through the 63 transitions
-is read at zero interval (scripts/transfer_codes.py). Before trim the codes read 1.2 to 2.6 LSB
-low, the threshold's own 25-51 ps being most of it, and the offset moves by 1.35 LSB over the
-corners; it is not yet centred. The range is 63 LSB at every corner, since every done toggle came
-at least 7.4 ns before the capture. Conversions c9 (no stop edge) and c10 (stop edge 14 ns after launch) set late at every
-corner. The agreement bench's eight codes were equal (3, 9, 16, 23, 30, 37, 44 and 53 from both).
-The power at tt (0.9 % under its row, 7.6 uW of it from the array's new rail straps) and the INL at
-ss_n20C_1v71 (12 % under) are the tightest met rows. signoff/pending lists the unmet own rows, the
-stretch rows' misses, the CI's CPU time and the cases found at the crossings.
+is read at zero interval (scripts/transfer_codes.py). Before trim the codes read 1.2 to 2.6 LSB low,
+the threshold's own 25-51 ps being most of it, and the offset moves by 1.35 LSB over the corners; it
+is not yet centred. The range is 63 LSB at every corner, since every done toggle came at least 7.4
+ns before the capture. Conversions c9 (no stop edge) and c10 (stop edge 14 ns after launch) set late
+at every corner. The agreement bench's eight codes were equal (3, 9, 16, 23, 30, 37, 44 and 53 from
+both). The power at tt (0.9 % under its row, 7.6 uW of it from the array's new rail straps) and the
+INL at ss_n20C_1v71 (12 % under) are the tightest met rows. signoff/pending lists the unmet own
+rows, the stretch rows' misses, the CI's CPU time and the cases found at the crossings.
 
 ## Conversion timing
 
