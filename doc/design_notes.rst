@@ -992,9 +992,11 @@ Two-core budget
   only in the startup row. From the file times of its run folders, transfer took 1,121-1,164 s a
   run, model 213-272 s, droop 436-492 s, agreement 1,016 s, tempco 312 s, startup 61-93 s and flow
   137 s: against the run of commit 8e9c364, model 9-17 %, agreement 19 % and tempco 31 % longer,
-  transfer 2-4 % longer and droop 4 % shorter. The same work has now taken 163, 184 and 199 CPU
-  minutes in three clean-clone runs, a spread of a fifth from the machine alone, and a two-core
-  machine would need 82 to 100 minutes for it.
+  transfer 2-4 % longer and droop 4 % shorter. A run of commit 5bb6106 (documents only after
+  f51726e) printed the same values.csv in both configurations and took 52.6 minutes and 218 CPU
+  minutes. The same work has now taken 163, 184, 199 and 218 CPU minutes in four clean-clone runs,
+  a spread of a third from the machine alone, and a two-core machine would need 82 to 109 minutes
+  for it.
 
 The notes below are from the first landing, on the schematic with the default solver.
 

@@ -239,9 +239,9 @@ sign-off run" is the ``signoff run`` of both configurations named in the README.
        notes, "Two-core budget"). None of them keeps the figures and saves more than a few per
        cent; bypass saved 15 % but moved the droop row and broke three of five mismatch samples.
        The CI still takes more than 150 CPU minutes.
-     - the sign-off runs of commits 8e9c364, 8907b43 and f51726e, 184, 163 and 199 CPU minutes
-       and 44.5, 39.8 and 48.6 minutes on eight cores, per bench in the design notes; ci_cpu_time
-       in signoff/pending.
+     - the sign-off runs of commits 8e9c364, 8907b43, f51726e and 5bb6106, 184, 163, 199 and 218
+       CPU minutes and 44.5, 39.8, 48.6 and 52.6 minutes on eight cores, per bench in the design
+       notes; ci_cpu_time in signoff/pending.
    * - 28
      - The vbn tracks (about 390 ohm) and the outer rails (about 115 ohm) were fed from the west
        end only, which capacitance-only extraction cannot show: by hand 5-6 mV of vbn dip and

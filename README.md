@@ -184,11 +184,12 @@ the datasheet's curves from the last sign-off run in build/signoff.
 
 CI took 48.6 minutes of wall time and 199 CPU minutes (user and system time of the whole
 `.ci/run`) on this machine's 8 cores in the run of commit f51726e, with six ngspice runs at a time.
-Earlier clean-clone runs of the same benches took 44.5 minutes and 184 CPU minutes (commit 8e9c364)
-and 39.8 minutes and 163 CPU minutes (commit 8907b43), so the same work varies by about a fifth
+Other clean-clone runs of the same benches took 44.5 minutes and 184 CPU minutes (commit 8e9c364),
+39.8 minutes and 163 CPU minutes (commit 8907b43) and 52.6 minutes and 218 CPU minutes (commit
+5bb6106, documents only after f51726e, with the same values.csv), so the same work varies by a third
 from run to run on this machine. The two-core budget is 150 CPU minutes and 40 minutes on 8 cores,
 so the run misses it and stands in signoff/pending as ci_cpu_time. On a two-core machine the
-Makefile runs two benches at a time, and the CPU time alone sets 82 to 100 minutes. The three
+Makefile runs two benches at a time, and the CPU time alone sets 82 to 109 minutes. The three
 transfer runs (19 minutes each, with the control logic in d_cosim) and the sixteen model
 characterisations (3.5 to 4.5 minutes each) take more than half of it (design notes, "Two-core
 budget").
