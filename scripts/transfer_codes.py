@@ -1,4 +1,5 @@
 import sys
+from statistics import linear_regression
 
 from tap_linearity import tap_figures
 from tdc_records import STAGES, RecordError, run
@@ -10,11 +11,8 @@ def straight_line(conversions):
     if len(set(intervals)) < 2:
         return None
 
-    mean_interval = sum(intervals) / len(inside)
-    mean_code = sum(c.code for c in inside) / len(inside)
-    spread = sum((c.interval_ps - mean_interval) ** 2 for c in inside)
-    slope = sum((c.interval_ps - mean_interval) * (c.code - mean_code) for c in inside) / spread
-    return lambda interval: min(max(mean_code + slope * (interval - mean_interval), 0), STAGES)
+    slope, intercept = linear_regression(intervals, [c.code for c in inside])
+    return lambda interval: min(max(intercept + slope * interval, 0), STAGES)
 
 
 def failures(conversions, outputs):
@@ -73,12 +71,7 @@ def offset(taps, taps_interval, conversions):
     high = min(c.interval_ps - skew[c.code] for c in inside)
     threshold = (low + high) / 2
     codes = range(1, STAGES + 1)
-    transitions = [skew[k] + threshold for k in codes]
-    mean_code = sum(codes) / STAGES
-    mean_time = sum(transitions) / STAGES
-    slope = (sum((k - mean_code) * (t - mean_time) for k, t in zip(codes, transitions))
-             / sum((k - mean_code) ** 2 for k in codes))
-    intercept = mean_time - slope * mean_code
+    slope, intercept = linear_regression(codes, [skew[k] + threshold for k in codes])
     return -intercept / slope, threshold, high - low
 
 
