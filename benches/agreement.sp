@@ -13,7 +13,9 @@ Selkie-Vernier agreement: eight conversions for comparison with the model
 
 * TIMING
 * As in the transfer bench: period 0 disarmed, period 1 discarded, periods 2 to 9 the conversions a1
-* to a8. None of these intervals is one of the transfer bench's.
+* to a8. None of these eight intervals is one of the transfer bench's. Period 10 (a9) gives only
+* tap crossings, at the characterisation's interval beyond full scale, and ends before a8's code is
+* read.
 .param period = 20n
 .param half = 10n
 .param edge = 50p
@@ -28,6 +30,7 @@ Selkie-Vernier agreement: eight conversions for comparison with the model
 .param interval6 = 940p
 .param interval7 = 1110p
 .param interval8 = 1330p
+.param interval9 = 2600p
 .param reset_release = 1n
 .param tstop = 225n
 
@@ -52,16 +55,19 @@ vstop stop_source 0 pwl(0 0
 + {launch0+8*period+interval7} 0 {launch0+8*period+interval7+edge} {vdd}
 + {launch0+8*period+interval7+half} {vdd} {launch0+8*period+interval7+half+edge} 0
 + {launch0+9*period+interval8} 0 {launch0+9*period+interval8+edge} {vdd}
-+ {launch0+9*period+interval8+half} {vdd} {launch0+9*period+interval8+half+edge} 0)
++ {launch0+9*period+interval8+half} {vdd} {launch0+9*period+interval8+half+edge} 0
++ {launch0+10*period+interval9} 0 {launch0+10*period+interval9+edge} {vdd}
++ {launch0+10*period+interval9+half} {vdd} {launch0+10*period+interval9+half+edge} 0)
 rstop stop_source stop 50
 
 .tran 20p {tstop}
 
 .control
 save v(vdd_source) v(start) v(stop) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(late)
+save v(xdut.start_line) v(xdut.stop_line)
 let k = 1
 while k <= 63
-  save v(q$&k)
+  save v(q$&k) v(xdut.xarray.s$&k) v(xdut.xarray.p$&k)
   let k = k + 1
 end
 run
@@ -122,6 +128,29 @@ while n <= 8
     echo "logic a$&n $&code $&valid_bit $&late_bit"
   end
   let n = n + 1
+end
+
+* TAP CROSSINGS
+* Conversion a9 holds the start line until its edge has passed every stage. Each line's crossings
+* are printed in ps after its own pin's, as the model characterisation takes its stage delays.
+let launch = launch0 + 10*period
+let edge_from = launch - 1e-9
+let taps_end = launch + 19e-9
+meas tran start_pin when v(start)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
+meas tran stop_pin when v(stop)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
+meas tran ts0 when v(xdut.start_line)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
+meas tran tp0 when v(xdut.stop_line)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
+let start_ps = (ts0 - start_pin)*1e12
+let stop_ps = (tp0 - stop_pin)*1e12
+echo "taps a9 0 $&start_ps $&stop_ps"
+let k = 1
+while k <= 63
+  meas tran ts$&k when v(xdut.xarray.s$&k)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
+  meas tran tp$&k when v(xdut.xarray.p$&k)=$&vhalf rise=1 from=$&edge_from to=$&taps_end
+  let start_ps = (ts$&k - start_pin)*1e12
+  let stop_ps = (tp$&k - stop_pin)*1e12
+  echo "taps a9 $&k $&start_ps $&stop_ps"
+  let k = k + 1
 end
 .endc
 

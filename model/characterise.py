@@ -363,8 +363,7 @@ def linearity(sweep):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="characterise the macro for its model and measure the INL")
-    parser.add_argument("--parameters", metavar="PATH", help="write only the parameter file, to PATH")
-    options = parser.parse_args(argv[1:])
+    parser.parse_args(argv[1:])
 
     times = {}
     try:
@@ -380,15 +379,14 @@ def main(argv):
         offsets, notes = arbiter_offsets(settings, delays["falls"])
         times["arbiter_offsets"] = time.monotonic() - began
 
-        parameters = Path(options.parameters).resolve() if options.parameters else folder / "model_parameters.txt"
+        parameters = folder / "model_parameters.txt"
         write_parameters(parameters, trim_code, delays, offsets)
         print(f"parameters written to {parameters}")
-        figures = ""
-        if not options.parameters:
-            began = time.monotonic()
-            sweep = model_sweep(folder, parameters, trim_code, delays, offsets)
-            times["model_sweep"] = time.monotonic() - began
-            figures = linearity(sweep)
+
+        began = time.monotonic()
+        sweep = model_sweep(folder, parameters, trim_code, delays, offsets)
+        times["model_sweep"] = time.monotonic() - began
+        figures = linearity(sweep)
     except CharacteriseError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

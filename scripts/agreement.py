@@ -48,11 +48,11 @@ def intervals():
     return [f"+interval{n}={found[str(n)]}" for n in range(1, 9)]
 
 
-def characterisation(folder, parameters):
-    """The model's characterisation, started in a folder of its own beside the transistor run."""
+def characterisation(folder):
+    """The model's characterisation with its sweep, started in a folder of its own beside the transistor run."""
     folder.mkdir(exist_ok=True)
     log = open(folder / "characterise.log", "w")
-    command = [sys.executable, ROOT / "model" / "characterise.py", "--parameters", parameters]
+    command = [sys.executable, ROOT / "model" / "characterise.py"]
     process = subprocess.Popen(command, cwd=folder, env={**os.environ, "SIGNOFF_DIR": str(folder)}, stdout=log,
                                stderr=subprocess.STDOUT)
     log.close()
@@ -62,11 +62,12 @@ def characterisation(folder, parameters):
 def run(folder, header, netlist):
     # read before the half-hour transient, so that a deck without its intervals fails at once
     model_intervals = intervals()
-    parameters = folder / "typical_parameters.txt"
+    characterised = folder / "characterisation"
+    parameters = characterised / "model_parameters.txt"
 
     # The characterisation runs beside the transistor run, which takes about three times as long,
     # so the bench takes about as long as that run alone.
-    characterise = characterisation(folder / "characterisation", parameters)
+    characterise = characterisation(characterised)
     try:
         # TRANSISTORS UNDER THE CONTROL LOGIC
         step(["iverilog", "-g2012", "-s", "selkie_vernier_ctrl_cosim", f"-Pselkie_vernier_ctrl_cosim.HOLD_OFF={HOLD_OFF}",
@@ -90,11 +91,16 @@ def run(folder, header, netlist):
           *MODEL, *RTL], folder, "model_build.log")
     model_log = step(["vvp", "-n", "agreement_model.vvp", *model_intervals], folder, "model.log")
 
-    compare = subprocess.run([sys.executable, ROOT / "scripts" / "agreement_codes.py", transistor_log,
-                              model_log], capture_output=True, text=True)
-    print(compare.stdout, end="")
-    print(compare.stderr, end="", file=sys.stderr)
-    return compare.returncode
+    # CODES AT THE EIGHT INTERVALS, THEN THE TRANSITIONS FROM THE TAPS
+    status = 0
+    for command in (["agreement_codes.py", transistor_log, model_log],
+                    ["agreement_transitions.py", transistor_log, parameters, characterised / "sweep.txt"]):
+        compare = subprocess.run([sys.executable, ROOT / "scripts" / command[0], *command[1:]],
+                                 capture_output=True, text=True)
+        print(compare.stdout, end="")
+        print(compare.stderr, end="", file=sys.stderr)
+        status = status or compare.returncode
+    return status
 
 
 def main():
