@@ -686,6 +686,50 @@ LSB over temperature
   the stretch row's 15 %. The clean-clone sign-off run of commit f9a6cf0, with the wider arbiter
   precharge stage, gave 17.6 %. No fix was tried.
 
+Transitions against the transistors
+  The agreement bench now converts once more, beyond full scale (a9 at 2.6 ns, after the eight
+  codes), and prints each line's tap crossings from its own pin. scripts/agreement_transitions.py
+  adds the model's arbiter offsets to those crossings and sets the 63 levels, lowest first, against
+  the transitions of the model's own sweep at the same corner (transition_error_lsb, row
+  transition_error at most 0.3 LSB). The offsets enter both sides alike, so the figure shows the
+  model's line delays and equations, not its arbiters. The characterisation that agreement starts
+  beside its transistor run now writes its parameter file and sweep in its own folder, as the
+  model bench does.
+
+  On the working tree after commit b7ed432 (``signoff sim ... agreement --corner tt_027C_1v80``)
+  the codes agreed at all eight intervals, but the model's transitions lay up to 0.432 LSB late
+  (code 38), 0.03 LSB at code 1, 0.40 LSB near mid-scale and 0.28 LSB at code 61. The
+  characterisation times its taps in the second conversion after arm, 22 ns into its transient,
+  and the line delays are still settling there. The same tap deck, timed at later launches in one
+  615 ns transient at tt_027C_1v80, gave:
+
+  =========== ========== ========= ============ ============
+  launch (ns) start (ps) stop (ps) skew 37 (ps) skew 63 (ps)
+  =========== ========== ========= ============ ============
+  22          9226.5     7714.5    890.2        1512.0
+  62          9217.0     7708.0    889.9        1509.0
+  102         9207.3     7703.6    885.8        1503.7
+  202         9191.9     7698.3    879.4        1493.6
+  302         9182.5     7694.2    876.6        1488.3
+  402         9176.5     7692.9    875.0        1483.6
+  602         9171.9     7692.1    872.2        1479.8
+  =========== ========== ========= ============ ============
+
+  Start and stop are each line from its pin to tap 63, and the skews are the start tap less the stop
+  tap, each from its own pin.
+
+  - Both lines speed up after arm, the start line by 0.6 % and the stop line by 0.3 %, with a time
+    constant of about 210 ns, near the 220 ns that the trim settling shows on vbn_start. The full
+    scale shrinks by 32 ps, 1.35 LSB, before it settles.
+  - The agreement run's a9, 202 ns after its start, read 880.5 and 1504.1 ps, between the tap
+    deck's figures at 22 and 202 ns. Its history differs, because the control logic arms one period
+    later and its eight conversions had other intervals.
+  - Every transistor bench, the characterisation included, therefore times the macro within its
+    first few hundred nanoseconds after arm, where its codes still drift. A tap deck in steady
+    state would simulate about 600 ns instead of 35 ns, more than the two-core budget can carry
+    at sixteen model runs, so the fix belongs in the circuit, where the bias lines must settle
+    within the conversion that the control logic discards. The row stands in signoff/pending.
+
 Control logic
 -------------
 
