@@ -62,7 +62,7 @@ cw_done done 0 2f   $ route to the control logic, estimated
 
 .control
 save v(vdd_source) v(start) v(stop)
-save v(xdut.start_line) v(xdut.stop_line)
+save v(xdut.start_line) v(xdut.stop_line) v(xdut.vbn_start) v(xdut.vbn_stop)
 let k = 1
 while k <= 63
   save v(q$&k) v(xdut.xarray.s$&k) v(xdut.xarray.p$&k)
@@ -140,6 +140,9 @@ while n <= 3
   let taps_end = launch + 19e-9
   let edge_from = launch - 1e-9
   meas tran start_at$&n when v(start)=$&vhalf rise=1 from=$&edge_from to=$&window_end
+  * bias lines at the start edge
+  meas tran vbn_start_at$&n find v(xdut.vbn_start) at=$&launch
+  meas tran vbn_stop_at$&n find v(xdut.vbn_stop) at=$&launch
   meas tran stop_at$&n when v(stop)=$&vhalf rise=1 from=$&edge_from to=$&window_end
   let interval_ps = (stop_at$&n - start_at$&n)*1e12
   let k = 1
