@@ -14,7 +14,7 @@ LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "capm": (89, 44),
 }
 PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -74,6 +74,15 @@ class Device:
     source: str
 
 
+@dataclass
+class Plate:
+    name: str
+    top: str
+    bottom: str
+    width: float
+    length: float
+
+
 def value(text):
     try:
         return float(text)
@@ -128,7 +137,12 @@ def flatten(subcircuits, name, netmap, prefix=""):
 def expand(subcircuits, elements, net, prefix=""):
     devices = []
     for element in elements:
-        if element.target.startswith("sky130_fd_pr__"):
+        if element.target == "sky130_fd_pr__cap_mim_m3_1":
+            top, bottom = (net(node) for node in element.nodes)
+            for copy in range(int(value(element.params.get("m", "1")))):
+                devices.append(Plate(f"{prefix}{element.name}.{copy}", top, bottom,
+                                     value(element.params["w"]), value(element.params["l"])))
+        elif element.target.startswith("sky130_fd_pr__"):
             model = element.target[len("sky130_fd_pr__"):]
             if model not in ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"):
                 raise ValueError(f"no drawing for model {model}")
@@ -902,6 +916,11 @@ CONNECTOR_PITCH = 0.9
 BIAS_STRAP_X = 1.4         # vbn strap in each column, clear of the stage's met2 risers
 RAIL_TIE_X = 0.45          # rail tie in each column
 RAIL_STRAP = 1.2           # met3 over each outer rail
+MIM_CLEAR = 1.5            # capm above the vdd strap; unrelated met3 stays 1.34 um from capm
+MIM_VIA_GAP = 0.4          # capm below the bias line's via2 pads
+MIM_VIA_MARGIN = 0.4       # via3 inside capm
+MIM_VIA_PITCH = 1.0
+MIM_SPACE = 2.0            # between capm squares, so their bottom plates merge or keep 1.2 um
 # The stop input couples more to the reset drivers and the bias tracks on its way to the start
 # driver's hold gates than the start input does to its load. The start input's met3 vertical
 # continues upward as a dead end to even out their wiring.
@@ -1036,6 +1055,11 @@ class Array:
         # decoupling capacitors, split between the rows above and below
         decoupling = [element for element in top.elements if element.target == "line_decoupling"]
         capacitors = expand(subcircuits, decoupling, lambda node: node)
+        self.plates = [device for device in capacitors if isinstance(device, Plate)]
+        capacitors = [device for device in capacitors if not isinstance(device, Plate)]
+        for plate in self.plates:
+            if plate.top != "vdd" or plate.bottom != first["vbn_start"]:
+                raise ValueError(f"{plate.name}: MiM capacitors are drawn from vdd to the start bias only")
         start_bias = first["vbn_start"]
         shared = [device for device in capacitors if device.gate == first["vbp_reset"]]
         self.decaps = {
@@ -1133,6 +1157,7 @@ class Array:
                 items.append((net, y, width))
         self.connector(shapes, 0.0, -1, items, INPUT_STUBS)
         self.straps(shapes)
+        self.mim_row(shapes)
         # the middle vdd rail starts at the first slice
         shapes.add("met1", 0.0, self.middle - RAIL / 2, self.first_column, self.middle + RAIL / 2)
         self.ring(layout, shapes)
@@ -1311,6 +1336,41 @@ class Array:
                 shapes.add("met3", west, y - RAIL_STRAP / 2, last + RAIL_TIE_X + 0.25, y + RAIL_STRAP / 2)
                 for index in range(len(self.columns)):
                     via_stack(shapes, self.first_column + index * self.pitch + RAIL_TIE_X, y, "met3")
+
+    # MIM CAPACITORS
+    # The start bias line's capacitors to vdd lie over its MOS capacitors at the east end of the
+    # columns, one square of capm each, on a shared met3 bottom plate. Via2 stacks on the column straps tie the plate to the bias
+    # line, and the met4 top plate reaches down to the start row's outer vdd strap. A MOS capacitor
+    # to vdd would sit near its threshold at ss_n20C_1v71 and lose most of its coupling.
+    def mim_row(self, shapes):
+        if not self.plates:
+            return
+        line_y, _ = self.decap_lines[("start", "vbn_start")]
+        strap_y = self.stage_y("start", STAGE.rail_y("p"))
+        low = strap_y + RAIL_STRAP / 2 + MIM_CLEAR
+        last_tie = self.first_column + (len(self.columns) - 1) * self.pitch + BIAS_STRAP_X
+        left = last_tie - 1.0 - sum(plate.length + MIM_SPACE for plate in self.plates) + MIM_SPACE
+        x = left
+        for plate in self.plates:
+            if plate.width > line_y - MIM_VIA_GAP - low:
+                raise ValueError(f"{plate.name}: {plate.width} um does not fit under the bias line")
+            shapes.add("capm", x, low, x + plate.length, low + plate.width)
+            count_x = max(1, int((plate.length - 2 * MIM_VIA_MARGIN) / MIM_VIA_PITCH) + 1)
+            count_y = max(1, int((plate.width - 2 * MIM_VIA_MARGIN) / MIM_VIA_PITCH) + 1)
+            span_x, span_y = (count_x - 1) * MIM_VIA_PITCH, (count_y - 1) * MIM_VIA_PITCH
+            for i, j in itertools.product(range(count_x), range(count_y)):
+                shapes.centred("via3", x + (plate.length - span_x) / 2 + i * MIM_VIA_PITCH,
+                               low + (plate.width - span_y) / 2 + j * MIM_VIA_PITCH, 0.2, 0.2)
+            x += plate.length + MIM_SPACE
+        right = x - MIM_SPACE
+        shapes.add("met3", left - 0.3, low - 0.3, right + 0.3, line_y + 0.25)
+        shapes.add("met4", left, strap_y - 0.4, right, low + max(plate.width for plate in self.plates))
+        ties = [self.first_column + index * self.pitch + BIAS_STRAP_X for index in range(len(self.columns))]
+        for tie in ties:
+            if left < tie < right:
+                via_stack(shapes, tie, line_y, "met3")
+        for index in range(int((right - left - 1.0) / 2.0) + 1):
+            shapes.centred("via3", left + 0.5 + index * 2.0 + 0.4, strap_y, 0.2, 0.2)
 
     # GUARD RING
     # A substrate tap ring around everything, on met1 as well, tied to the vss vertical.
