@@ -2,11 +2,11 @@
 
 * VBN LINES TO VSS
 * Each stage takes charge from its line as its starving device turns on, and the 63 stages of a line
-* do so within one conversion. The start line gets about 32 pF and the stop line about 22 pF, because
+* do so within one conversion. The start line gets about 32 pF and the stop line about 19 pF, because
 * the start stage keeps about twice the starved delay of the stop stage. The two lines then slow
 * alike along a conversion.
 xcstart vss vbn_start vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=40
-xcstop vss vbn_stop vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=28
+xcstop vss vbn_stop vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24
 
 * START LINE TO VDD
 * At a fixed vbn the stop stage slows more than the start stage when vdd drops. A fast droop must
