@@ -920,7 +920,7 @@ MIM_CLEAR = 1.5            # capm above the vdd strap; unrelated met3 stays 1.34
 MIM_VIA_GAP = 0.4          # capm below the bias line's via2 pads
 MIM_VIA_MARGIN = 0.4       # via3 inside capm
 MIM_VIA_PITCH = 1.0
-MIM_SPACE = 2.0            # between capm squares, so their bottom plates merge or keep 1.2 um
+MIM_SPACE = 2.0            # between capm squares, whose bottom plates stay 1.2 um apart
 # The stop input couples more to the reset drivers and the bias tracks on its way to the start
 # driver's hold gates than the start input does to its load. The start input's met3 vertical
 # continues upward as a dead end to even out their wiring.
@@ -1338,10 +1338,10 @@ class Array:
                     via_stack(shapes, self.first_column + index * self.pitch + RAIL_TIE_X, y, "met3")
 
     # MIM CAPACITORS
-    # The start bias line's capacitors to vdd lie over its MOS capacitors at the east end of the
-    # columns, one square of capm each, on a shared met3 bottom plate. Via2 stacks on the column straps tie the plate to the bias
-    # line, and the met4 top plate reaches down to the start row's outer vdd strap. A MOS capacitor
-    # to vdd would sit near its threshold at ss_n20C_1v71 and lose most of its coupling.
+    # The start bias's capacitors to vdd stand over the east end of its capacitor row, one capm
+    # square each on a shared met3 plate, with the met4 top plate dropped onto the start row's outer
+    # vdd strap. A MOS capacitor to vdd sits near its threshold there and loses most of its coupling
+    # at ss_n20C_1v71.
     def mim_row(self, shapes):
         if not self.plates:
             return
@@ -1365,12 +1365,14 @@ class Array:
         right = x - MIM_SPACE
         shapes.add("met3", left - 0.3, low - 0.3, right + 0.3, line_y + 0.25)
         shapes.add("met4", left, strap_y - 0.4, right, low + max(plate.width for plate in self.plates))
-        ties = [self.first_column + index * self.pitch + BIAS_STRAP_X for index in range(len(self.columns))]
-        for tie in ties:
+
+        # bottom plate to the bias line on the column straps, top plate to the vdd strap
+        for index in range(len(self.columns)):
+            tie = self.first_column + index * self.pitch + BIAS_STRAP_X
             if left < tie < right:
                 via_stack(shapes, tie, line_y, "met3")
-        for index in range(int((right - left - 1.0) / 2.0) + 1):
-            shapes.centred("via3", left + 0.5 + index * 2.0 + 0.4, strap_y, 0.2, 0.2)
+        for tie in frange(left + 0.9, right - 0.1, 2.0):
+            shapes.centred("via3", tie, strap_y, 0.2, 0.2)
 
     # GUARD RING
     # A substrate tap ring around everything, on met1 as well, tied to the vss vertical.
