@@ -597,6 +597,119 @@ One diode sets each line
   that brings its larger devices up inside the startup row's 12 us. That start-up must still be
   caught by the planted start-up fault, which patches the pull-up xms1.
 
+Bias coupling under a supply droop
+----------------------------------
+
+Where the shift came from
+  The droop row read 0.764, 1.611 and 0.986 LSB at tt_027C_1v80, ss_n20C_1v71 and ff_105C_1v89 on
+  the tree of commit b7ed432 (``signoff sim signoff/selkie_vernier.toml droop --corner C``, the
+  figures of the clean-clone run of commit f51726e), each from the droop that lands before the start
+  edge. For these runs the deck also wrote vdd, vbn_start and vbn_stop to a raw file. The taps that
+  it prints give each line's mean stage delay over stages 8 to 56:
+
+  ============== ================= ================= ==================== ===============
+  Corner         t1 quiet, droop   t2 quiet, droop   vbn_start, vbn_stop  Shift before,
+                 (ps)              (ps)              fall (mV)            between (LSB)
+  ============== ================= ================= ==================== ===============
+  tt_027C_1v80   141.24, 148.71    117.75, 125.71    5.9, 9.1             +0.764, -0.218
+  ss_n20C_1v71   155.64, 165.41    132.34, 143.26    3.1, 6.5             +1.611, +0.740
+  ff_105C_1v89   122.73, 127.36    101.38, 106.69    7.8, 15.7            +0.986, -0.085
+  ============== ================= ================= ==================== ===============
+
+  - Both stages slow under the droop, and the stop stage slows by more picoseconds than the start
+    stage, so the LSB shrinks and the code rises. Even with its bias lowered by 6.5 mV against
+    3.1 mV on the start line, the stop stage lost 10.9 ps at ss_n20C_1v71 against 9.8 ps. We did
+    not split the stage delay into its parts.
+  - The decoupling split was sized for falls of about 8 and 20 mV, but vbn fell by 3.1 and 6.5 mV
+    at ss_n20C_1v71. The capacitors to vdd are pfet_01v8_lvt devices with the bias line on the
+    gate, and vdd - vbn is only 0.5 to 0.7 V. A small AC deck on the kit's models held one W=10
+    L=10 device's source, drain and well at 1.8 V. It gave 0.24 pF with the gate at 1.15 V
+    (vbn_start) and 0.20 pF at 1.30 V (vbn_stop) at ss_n20C_1v71, 0.52 and 0.31 pF at
+    tt_027C_1v80, and 0.71 and 0.63 pF at ff_105C_1v89. The NMOS capacitors to vss gave 0.74 to
+    0.80 pF. The coupling thus changed by
+    about 2.5 times over the corners and nearly vanished at the slow corner, and the droop itself
+    lowers the PMOS capacitance further.
+  - A lower vbn_stop slows the stop line and raises the code, so the stop line's share to vdd
+    worked against the correction.
+  - A droop between the edges reads 0.9 to 1.1 LSB lower than one before the start edge at every
+    corner. With the same bias fall, the start line's stages 1 to 56 took 629 ps more than quiet in
+    that case and 539 ps more in the case before the start edge (ss_n20C_1v71). The start line is
+    released before that droop and the stop line into it. A copy of the deck of attempt 1 below
+    that saved column 40's starved nodes showed why. The release kicks each x about 120 mV above
+    vdd, where it floats until its stage fires. One nanosecond after the start edge, the start
+    stage's x sat 158 mV above the drooped vdd in the case between the edges and 121 mV in the
+    case before. Two nanoseconds after it, the stop stage's x sat 118 mV above vdd in both. The
+    start line's unfired stages keep part of the full supply's level and have more swing to lose.
+    This gap belongs to the stage and only sets where the coupling must centre the two cases.
+
+  Copies of the decks that ``signoff sim`` wrote on that tree were then run with ``ngspice -b``,
+  each in a folder of its own, with the ten PMOS capacitors to vdd replaced by ideal capacitors and
+  without the catch-up case:
+
+  ============== ================ ============= ============= ============
+  Corner         Ideal capacitor  Fall (mV),    Shift before  Shift
+                 to vdd           start, stop   (LSB)         between
+  ============== ================ ============= ============= ============
+  ss_n20C_1v71   3.3 pF, start    9.2, 1.8      -1.397        -1.974
+  ss_n20C_1v71   1.2 pF, start    4.0, 1.8      +0.479        -0.349
+  tt_027C_1v80   1.2 pF, start    4.0, 1.9      +0.366        -0.543
+  ============== ================ ============= ============= ============
+
+  At ss_n20C_1v71 each mV of vbn_start fall moved the shift by about -0.34 LSB (0.25 ps a start
+  stage) and each mV of vbn_stop fall by about +0.19 LSB (0.14 ps a stop stage). A fall of about
+  4 mV on the start line alone, the same at every corner, centres the two cases.
+
+Attempts
+  Each attempt was run with ``signoff sim signoff/selkie_vernier.toml droop --corner C`` at the
+  three corners and ``signoff sim signoff/vernier_array.toml array --corner ss_n20C_1v71``, on the
+  extracted array, each in its own run folder. From commit 6a91635 the droop deck prints vbn_start
+  and vbn_stop at each start edge. On the tree of commit b7ed432 the array bench read an
+  LSB of 23.68 ps, a tap INL of 0.176 LSB and sags of 8.8 and 17.5 mV on vbn_start and vbn_stop at
+  ss_n20C_1v71.
+
+  1. Capacitors to vdd of a fixed value (commit 5461682). The four lvt PMOS capacitors on vbn_start
+     gave way to five MiM squares (sky130_fd_pr__cap_mim_m3_1, W=L=10.3 um, about 1.1 pF at
+     tt_027C_1v80, 1.24 pF at ss_n20C_1v71 and 0.95 pF at ff_105C_1v89) on a met3 plate over the
+     east end of the start line's capacitor row, clear of the probe-strap fault's met4. Their met4
+     top plate drops onto the start row's outer vdd strap. The six PMOS capacitors on vbn_stop
+     became six more NMOS capacitors to vss (28 in all). The extraction found the five MiM devices
+     from vdd to vbn_start, and the kit's KLayout deck found no violation. The droop row read
+     0.512, 0.400 and 0.541 LSB at tt_027C_1v80, ss_n20C_1v71 and ff_105C_1v89, with vbn_start
+     falling 3.6, 4.0 and 3.2 mV before the start edge. The array's LSB rose to 23.98 ps at
+     ss_n20C_1v71 (tap INL 0.100 LSB, stop sag 15.0 mV), because the stop line now had more
+     capacitance than before and sagged less along a conversion. The startup bench read 0.520 %
+     and 109.9 mV of headroom at ss_n20C_1v71, against 0.51 % and 109.9 mV.
+  2. Stop capacitance restored (commit f51af87). 24 NMOS capacitors on vbn_stop, about the 18.1
+     and 18.9 pF that 22 NMOS and 6 lvt PMOS capacitors gave at ss_n20C_1v71 and tt_027C_1v80.
+     The droop figures below barely moved from attempt 1, and the array bench at ss_n20C_1v71 read
+     an LSB of 23.86 ps, a tap INL of 0.159 LSB and sags of 8.7 and 17.3 mV. The stop line's sag
+     is back near its old value. The 0.18 ps left against commit b7ed432 comes with vbn_stop at the
+     measured launch 1.5 mV above its old value, after the same discarded conversion and with the
+     same operating point. It was not traced further.
+
+  ============== ================ ================= ================= ========================
+  Corner         Droop row (LSB), Before, between,  vbn_start fall    Quiet t1, t2 over
+                 b7ed432 and 2    catch-up (LSB)    before (mV)       stages 8-56 (ps)
+  ============== ================ ================= ================= ========================
+  tt_027C_1v80   0.764, 0.510     +0.399, -0.510,   3.6               141.28, 117.76
+                                  +0.165
+  ss_n20C_1v71   1.611, 0.403     +0.403, -0.398,   4.0               155.64, 132.20
+                                  +0.188
+  ff_105C_1v89   0.986, 0.546     +0.541, -0.546,   3.2               122.80, 101.45
+                                  +0.100
+  ============== ================ ================= ================= ========================
+
+  On the tree of commit f51af87, ``signoff run signoff/vernier_array.toml -j 1`` ended SIGNOFF
+  PASS: DRC with the kit's KLayout deck and Magic's rules, LVS with the five MiM devices,
+  extraction, the planted bias fault caught by LVS, and an array LSB of 24.03, 23.86 and 21.69 ps
+  at tt_027C_1v80, ss_n20C_1v71 and ff_105C_1v89, against 24.01, 23.68 and 21.69 ps in the
+  clean-clone run of commit f51726e. The array drew 1.416 mW at tt_027C_1v80, as before. The cell
+  shrank from 32,148 to 29,565 um2, because the start line's capacitor row lost four devices.
+  Commits e2d9802 and 441a691 change comments and the layout script's wording only and draw the
+  same shapes. The transfer bench was not rerun.
+
+  Attempt 2 is kept.
+
 Model
 -----
 
