@@ -685,7 +685,10 @@ Attempts
      an LSB of 23.86 ps, a tap INL of 0.159 LSB and sags of 8.7 and 17.3 mV. The stop line's sag
      is back near its old value. The 0.18 ps left against commit b7ed432 comes with vbn_stop at the
      measured launch 1.5 mV above its old value, after the same discarded conversion and with the
-     same operating point. It was not traced further.
+     same operating point. It was not traced further. The startup bench read 0.0031, 0.518 and
+     0.0030 % of settling error and 145.7, 109.9 and 82.4 mV of headroom at tt_027C_1v80,
+     ss_n20C_1v71 and ff_105C_1v89, against 0.0023, 0.51 and 0.0013 % and the same headroom in
+     the clean-clone run of commit f51726e.
 
   ============== ================ ================= ================= ========================
   Corner         Droop row (LSB), Before, between,  vbn_start fall    Quiet t1, t2 over
