@@ -840,11 +840,21 @@ Transitions against the transistors
   - The agreement run's a9, 202 ns after its start, read 880.5 and 1504.1 ps, between the tap
     deck's figures at 22 and 202 ns. Its history differs, because the control logic arms one period
     later and its eight conversions had other intervals.
-  - Every transistor bench, the characterisation included, therefore times the macro within its
-    first few hundred nanoseconds after arm, where its codes still drift. A tap deck in steady
-    state would simulate about 600 ns instead of 35 ns, more than the two-core budget can carry
-    at sixteen model runs, so the fix belongs in the circuit, where the bias lines must settle
-    within the conversion that the control logic discards. The row stands in signoff/pending.
+  - The same deck run to 302 ns with the bias nodes saved shows the cause. Just before each launch
+    edge, vbn_start rose from 1132.2 mV (first conversion) to 1134.6 mV (280 ns), vbn_stop from
+    1305.3 to 1311.1 mV, and vbp_reset fell from 1112.8 to 1099.3 mV, while pgate and pcascode
+    moved by less than 0.4 mV. Each conversion leaves net charge on the bias lines through the
+    63 stages' starving and precharge devices, and the diodes remove it only through their 1/gm
+    (about 7 kohm on vbn_start) from the lines' decoupling (32 pF on vbn_start). The bias lines
+    therefore settle to a shifted level with the time constant of that decoupling.
+  - Every transistor bench, the characterisation included, times the macro within its first few
+    hundred nanoseconds after arm, where its codes still drift. A tap deck in steady state would
+    simulate about 600 ns instead of 35 ns, more than the two-core budget can carry at sixteen
+    model runs. The fix belongs in the circuit, where the bias lines must settle within the
+    conversion that the control logic discards. The levers are the charge that each stage leaves
+    on its line, the diodes' gm against the power row, and the decoupling against the droop row.
+    None was tried yet, so the row stands in signoff/pending. These runs were made on the tree of
+    commit b7ed432, before the decoupling under "Bias coupling under a supply droop".
 
 Control logic
 -------------
