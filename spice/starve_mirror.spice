@@ -9,11 +9,16 @@ xmnmaster pgate iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 xmnreset1 vbp_reset iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnreset2 vbp_reset iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * half unit, about 2.5 uA for the cascode bias
-xmncascode pcascode iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmncascode pcascode_diode iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CASCODE BIAS
-* leaves about 0.2 V across the unit legs at ss_n20C_1v71 and 0.27 V at tt_027C_1v80
-xmpcascode pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The diode's gate is taken below two resistors, so that the cascode gates sit higher by the drop
+* across them and the stop cascode stays out of triode at ff, 105 C and 1.71 V. The resistors are the
+* beta multiplier's kind, so the drop follows iref without their corner and grows when hot, where the
+* lvt cascodes need it most.
+xmpcascode pcascode_master pcascode_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrmaster pcascode_master pcascode vss sky130_fd_pr__res_generic_nd w=0.5 l=60 ; master unit's drain as low as the output units'
+xroutput pcascode pcascode_diode vss sky130_fd_pr__res_generic_nd w=0.5 l=150
 
 * PMOS MASTER
 * Every leg below is a count of this unit, pfet_01v8 W=4 L=2 at about 0.84 uA, each its own instance
@@ -26,7 +31,7 @@ xmpmaster3 master pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 
 xmpmaster4 master pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpmaster5 master pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpmaster6 master pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcmaster pgate pcascode master vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; one cascode a leg, its mismatch only moves the unit drains
+xmcmaster pgate pcascode_master master vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; one cascode a leg, its mismatch only moves the unit drains
 
 * START LINE
 * 49 units, about 41 uA at code 0
