@@ -12,13 +12,15 @@ xmnreset2 vbp_reset iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58
 xmncascode pcascode_diode iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CASCODE BIAS
-* The diode's gate is taken below two resistors, so that the cascode gates sit higher by the drop
-* across them and the stop cascode stays out of triode at ff, 105 C and 1.71 V. The resistors are the
-* beta multiplier's kind, so the drop follows iref without their corner and grows when hot, where the
-* lvt cascodes need it most.
+* The diode's gate is taken below a resistor string, so that each cascode gate sits higher by the
+* drop to its tap and the stop cascode stays out of triode at ff, 105 C and 1.71 V. The resistors are
+* the beta multiplier's kind, so the drop follows iref without their corner and grows when hot, where
+* the lvt cascodes need it most. The master's and the start line's taps sit higher, which keeps
+* both line currents within 0.8 % of those of a gate tied to the diode and never below them.
 xmpcascode pcascode_master pcascode_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrmaster pcascode_master pcascode vss sky130_fd_pr__res_generic_nd w=0.5 l=60 ; master unit's drain as low as the output units'
-xroutput pcascode pcascode_diode vss sky130_fd_pr__res_generic_nd w=0.5 l=150
+xrmaster pcascode_master pcascode_start vss sky130_fd_pr__res_generic_nd w=0.5 l=72.5 ; 145 squares
+xrstart pcascode_start pcascode_stop vss sky130_fd_pr__res_generic_nd w=0.5 l=20 ; 40 squares
+xrstop pcascode_stop pcascode_diode vss sky130_fd_pr__res_generic_nd w=0.5 l=150 ; 300 squares, about 80 mV at tt_027C_1v80
 
 * PMOS MASTER
 * Every leg below is a count of this unit, pfet_01v8 W=4 L=2 at about 0.84 uA, each its own instance
@@ -84,26 +86,26 @@ xmpstart46 start pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 p
 xmpstart47 start pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpstart48 start pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpstart49 start pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcstart vbn_start pcascode start vdd sky130_fd_pr__pfet_01v8_lvt w=196 l=0.5 ad=56.84 as=56.84 pd=392.58 ps=392.58
+xmcstart vbn_start pcascode_start start vdd sky130_fd_pr__pfet_01v8_lvt w=196 l=0.5 ad=56.84 as=56.84 pd=392.58 ps=392.58
 * about one tenth of the stages' W=4 L=0.25 starving device
 xmnstart vbn_start vbn_start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * TRIM LEGS
 * 1, 2 and 4 units switched into the start diode, about 2 % of the start current each step
 xmptrim0_1 trim_source0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmctrim0 trim_drain0 pcascode trim_source0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmctrim0 trim_drain0 pcascode_start trim_source0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmstrim0 vbn_start trim_bar0 trim_drain0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xmptrim1_1 trim_source1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmptrim1_2 trim_source1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmctrim1 trim_drain1 pcascode trim_source1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmctrim1 trim_drain1 pcascode_start trim_source1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmstrim1 vbn_start trim_bar1 trim_drain1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xmptrim2_1 trim_source2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmptrim2_2 trim_source2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmptrim2_3 trim_source2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmptrim2_4 trim_source2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmctrim2 trim_drain2 pcascode trim_source2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmctrim2 trim_drain2 pcascode_start trim_source2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmstrim2 vbn_start trim_bar2 trim_drain2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TRIM INVERTERS
@@ -201,7 +203,7 @@ xmpstop82 stop pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=
 xmpstop83 stop pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpstop84 stop pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpstop85 stop pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcstop vbn_stop pcascode stop vdd sky130_fd_pr__pfet_01v8_lvt w=340 l=0.5 ad=98.6 as=98.6 pd=680.58 ps=680.58
+xmcstop vbn_stop pcascode_stop stop vdd sky130_fd_pr__pfet_01v8_lvt w=340 l=0.5 ad=98.6 as=98.6 pd=680.58 ps=680.58
 xmnstop vbn_stop vbn_stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RESET
