@@ -213,5 +213,9 @@ xmpreset vbp_reset vbp_reset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.
 * DECOUPLING
 * The vbn and vbp_reset lines are decoupled in the array, beside their rails (line_decoupling).
 xcpgate vdd pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Behind the resistor string the cascode gates lag a supply droop, and the line currents fell
+* further than with the gates on the diode. About 3.7 pF at ss_n20C_1v71 on the stop tap lets the
+* whole string follow vdd again.
+xcpcascode vdd pcascode_stop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=10 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 .ends starve_mirror
