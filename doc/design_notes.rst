@@ -597,6 +597,110 @@ One diode sets each line
   that brings its larger devices up inside the startup row's 12 us. That start-up must still be
   caught by the planted start-up fault, which patches the pull-up xms1.
 
+Cascode headroom at the crossings
+---------------------------------
+
+Stop cascode in triode when hot
+  On the tree of commit b7ed432 the startup bench still printed the figures of the crossings run
+  above: -49.0 mV for xmirror.xmcstop at fast_low and 33.3 mV at slow_hot. An operating-point deck
+  with the bench's kit files and ngspice settings, holding the bias chain, the mirror at the typical
+  trim code and one replica starving device on each line, gave the line_bias bench's currents to the
+  printed digits. At fast_low it split the 400 mV between vdd and vbn_stop into 322 mV across the
+  stop unit xmpstop1, which needs 136 mV, and 78 mV across the cascode, which needs 126 mV. The leg
+  has room for both, but the cascode gate sits too low for it.
+
+  The stop unit's drain lies below vdd by the VSG of the cascode bias diode less that of the
+  cascode, and that difference grows when hot (0.32 V at fast_low, 0.21 V at ss_n20C_1v71). The
+  small stop diode raises vbn_stop when hot at the same time (1.31 V at fast_low, 1.19 V at
+  fast_cold). At ss_n20C_1v71 the stop unit itself had only 110 mV, so the stop cascode's gate may
+  rise by about 60 mV there and must rise by more than 50 mV at fast_low. The levers, weighed in the
+  same deck:
+
+  - A narrower stop cascode raises its VSG but leaves weak inversion, so its VDS,sat rises almost as
+    fast. W=120 and W=60 (from 340) gave -34 and -25 mV at fast_low and cut the stop current by
+    0.5-1.0 % and 1.2-3.0 % over the seven points.
+  - Without the stop cascode the stop unit keeps at least 262 mV, but its drain sits 0.03-0.32 V
+    from the master unit's, and the stop current rose by 0.45 % at fast_low to 1.65 % at slow_high
+    (1.09 % at tt_027C_1v80). One unit fewer would centre it and leave a spread of 1.2 points over
+    the crossings in the stop line.
+  - A wider stop diode of separate W=0.42 L=0.25 units keeps vbn_stop only with its current: a
+    second unit at about 70 uA adds about 130 uW at tt_027C_1v80 to a macro that draws 1.487 mW.
+    At the same current it lowers vbn_stop and slows the stop line, which already misses stop_line.
+  - A cascode gate above the bias diode's gate by a drop that grows when hot fits both ends. A
+    resistor between the diode's drain and its gate gives that drop without added current, since
+    the cascode bias current is a copy of iref, which rises when hot. A resistor of the beta
+    multiplier's kind (res_generic_nd) makes the drop independent of the resistor corner.
+
+  The attempts below are ``signoff sim signoff/selkie_vernier.toml BENCH -j 1`` runs, each in its
+  own folder and each from a checkout of its commit, at the three corners and at the four crossings
+  with the Makefile's --at options. The model bench ran at ss_n20C_1v71 with ``--samples 0``.
+
+  1. Commit b2b1a83: the diode's gate at the foot of two res_generic_nd resistors (W=0.5, 300 and
+     120 squares), the start, stop and trim cascodes at the tap between them and the master cascode
+     at the top, so that the master unit's drain sits about as low as the output units'. The least
+     headroom read 90.6 mV at tt_027C_1v80 (xmpmaster1), 64.4 mV at ss_n20C_1v71 (xmpstop1),
+     88.2 mV at ff_105C_1v89 (xmpcascode), 81.9 mV at slow_hot, 98.2 mV at fast_cold, 31.2 mV at
+     fast_low (xmcstop) and 69.5 mV at slow_high. Over the seven points of the operating-point deck
+     the start line's replica current rose by 0.16-0.41 % and the stop line's by 0.04-0.37 %, as in
+     line_bias at the three corners. The model bench read an LSB of 23.564 ps and a stop line of
+     9.3758 ns, against 23.788 ps and 9.3688 ns on commit b7ed432. Not kept, because the stop line
+     grew by 7 ps. The runs at ff_105C_1v89 and at the four crossings were made on the working tree
+     before the commit, with the same netlist.
+  2. Commit 5cc47f9: a third tap, the stop cascode 300 squares above the diode's gate, the start and
+     trim cascodes 40 squares higher and the master cascode 145 squares higher still (0.13 V over
+     the string at tt_027C_1v80). The start tap takes back the start line's lead over the stop line.
+     Every headroom and start-up figure held (table below), and the model bench read 23.738 ps and
+     9.3597 ns. The droop bench at ss_n20C_1v71, however, read 1.752 LSB against 1.611 LSB on commit
+     b7ed432. In a transient of the bias alone with the array's line decoupling and a 90 mV, 1 ns
+     droop, the stop replica's current fell 5.27 % 10 ns after the edge against 5.05 %: behind the
+     string the cascode gates lag the supply. Ideal capacitors of 5 pF to vdd on the stop tap alone
+     brought it to 5.06 %, on the master tap or the diode's gate only to 5.20 and 5.19 %. Not kept.
+  3. Commit a098318: attempt 2 with an lvt MOS capacitor (W=80 L=10, about 3.7 pF at
+     ss_n20C_1v71) from the stop tap to vdd, which in the same transient brought the stop replica's
+     fall to 5.07 % at ss_n20C_1v71, and to 4.52 % and 3.92 % at tt_027C_1v80 and ff_105C_1v89
+     against 4.55 % and 3.98 % on commit b7ed432. The droop bench read 1.721 LSB at ss_n20C_1v71,
+     0.654 LSB at tt_027C_1v80 and 0.957 LSB at ff_105C_1v89. Kept.
+
+  The figures of the kept attempt against the tree of commit b7ed432 (least headroom with its device,
+  start-up settle error, bias power from the startup bench, replica currents from line_bias):
+
+  ====================================== ========================= =========================
+  Figure                                 Commit b7ed432            Commit a098318
+  ====================================== ========================= =========================
+  headroom tt_027C_1v80 (mV)             145.8, xmcstop            76.5, xmpmaster1
+  headroom ss_n20C_1v71 (mV)             110.0, xmpstop1           64.6, xmpstop1
+  headroom ff_105C_1v89 (mV)             82.4, xmcstop             62.7, xmpcascode
+  headroom slow_hot (mV)                 33.3, xmcstop             66.0, xmpmaster1
+  headroom slow_high (mV)                119.6, xmpstop1           60.3, xmpmaster2
+  headroom fast_low (mV)                 -49.0, xmcstop            28.6, xmcstop
+  headroom fast_cold (mV)                158.5, xmpstop1           85.9, xmpmaster1
+  settle, largest of the seven (%)       0.512 (ss_n20C_1v71)      0.475 (ss_n20C_1v71)
+  bias power tt_027C_1v80 (uW)           275.4                     276.4
+  start / stop replica, tt (uA)          400.57 / 646.99           402.87 / 651.09
+  start / stop replica, ss (uA)          389.71 / 612.34           390.75 / 614.36
+  start / stop replica, ff (uA)          422.57 / 687.02           425.25 / 691.96
+  bias_loop, ss_n20C_1v71 (dB)           -5.645                    -5.645
+  model lsb_ps, ss_n20C_1v71             23.788                    23.802
+  model stop_line_ns, ss_n20C_1v71       9.3688                    9.3558
+  droop tt / ss / ff (LSB)               0.764 / 1.611 / 0.986     0.654 / 1.721 / 0.957
+  planted start-up fault, tt (%)         100                       100
+  ====================================== ========================= =========================
+
+  - Every device of the startup bench now holds 50 mV at the three slow points and at
+    tt_027C_1v80 and stays in saturation at the fast points, so case crossing_headroom can leave
+    signoff/pending. The margins are now nearly even across the units and the stop cascode, with
+    the least at fast_low (28.6 mV against 0) and at slow_high (60.3 mV against 50).
+  - Both line currents run 0.27-0.72 % above their former values at every point, the stop line's a
+    little more than the start line's, so the stop line is 13 ps shorter and the LSB moves by 0.06 %
+    at ss_n20C_1v71. The bias draws 1.1 uW more at tt_027C_1v80, about 0.07 % of the macro.
+  - The droop shift fell by 0.11 LSB at tt_027C_1v80 and by 0.03 LSB at ff_105C_1v89 but rose by
+    0.11 LSB at ss_n20C_1v71, still under the row's 2 LSB. Part of the rise comes from the mid-scale
+    code, which moved from 31 to 32 with the same interval, so the shift is read one stage further
+    along the lines. The rest was not traced, and the transient of the bias alone no longer shows it.
+  - A second copy of the run list shared the folders of attempt 3's first runs. The startup runs at
+    tt_027C_1v80, ss_n20C_1v71, ff_105C_1v89 and fast_low, stability, line_bias and the droop bench
+    at ss_n20C_1v71 were repeated alone and printed the same figures.
+
 Model
 -----
 
