@@ -488,8 +488,9 @@ Crossings
     against 50 mV, and -49.0 mV at fast_low against 0 mV, where it is in triode. At 105 C lowering
     the supply from 1.89 V to 1.71 V costs it 131 mV, because the small stop diode sits at about
     1.47 V and sets the cascode's drain high. The array still converts there (code 63, LSB 21.4 ps).
-    A wider stop diode or a lower cascode gate is the lever. It moves every row and was not tried in
-    this round, so the case stands in signoff/pending.
+    The cascode gates now sit on taps of a resistor string above their bias diode, and rows
+    headroom_slow_crossings and headroom_fast_crossings hold the four crossings (section "Cascode
+    headroom at the crossings").
   - The startup transient at slow_high stopped at 1.61 ns with "Timestep too small" at node
     xbias.xcore.degen, so start-up there was not measured; the operating point was sound (I_ref
     8.94 uA). Rerun on commit dd98430 with ``signoff sim -j 1``, the solver was found at fault,
