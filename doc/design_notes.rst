@@ -712,7 +712,10 @@ Attempts
   Commits e2d9802 and 441a691 change comments and the layout script's wording only and draw the
   same shapes. The transfer bench was not rerun.
 
-  Attempt 2 is kept.
+  Attempt 2 is kept. With the cascode taps of "Cascode headroom at the crossings" below merged in
+  (commit 1d9dde1), the droop bench read 0.647, 0.460 and 0.602 LSB at tt_027C_1v80, ss_n20C_1v71
+  and ff_105C_1v89 (``signoff sim signoff/selkie_vernier.toml droop --corner C -j 1``), within row
+  droop_budget's 1.0 LSB at every corner.
 
 Cascode headroom at the crossings
 ---------------------------------
