@@ -9,7 +9,7 @@ tt_027C_1v80 and ss_n20C_1v71. Findings 21 to 25 came from a review of the new c
 (finding 16's fix) by a reviewer who had no part in it, who worked cases through it by hand and with
 ``signoff sim`` on the schematic. Findings 26 to 30 came from a review of the specification's
 landing, which reran its sign-off in a clean clone and read the fifteen model characterisations of
-that run. The table keeps the case, its severity, what changed and the run that covers it. "The
+that run. Findings 31 and 32 came from the same review and concern the margins left on met rows. The table keeps the case, its severity, what changed and the run that covers it. "The
 sign-off run" is the ``signoff run`` of both configurations named in the README.
 
 .. list-table::
@@ -267,3 +267,24 @@ sign-off run" is the ``signoff run`` of both configurations named in the README.
      - The latest input delay is 13.5 ns, the measured 12.59 ns with 0.9 ns for a slower die.
      - rows flow_setup_slack and flow_hold_slack (2.19 and 0.13 ns) in the sign-off run of commit
        8e9c364.
+   * - 31
+     - Thin margins: power 1.479 mW against 1.5, agreement 1 LSB against 1, INL with mismatch
+       1.406 LSB at ss_n20C_1v71 against 1.5, droop 1.659 LSB at ss_n20C_1v71 against 2, and the
+       stretch rows dnl and lsb_tempco missed.
+     - moderate
+     - Own rows power_budget (1.30 mW), droop_budget (1.0 LSB), inl_budget (1.0 LSB) and
+       transition_error (0.3 LSB), each recorded attempt by attempt in the design notes. The droop
+       comes from the bias lines' coupling to vdd and is fixed there by MiM capacitors on
+       vbn_start (design notes, "Bias coupling under a supply droop"). Power, INL and the
+       transition error stand in signoff/pending with their figures.
+     - rows droop_budget, power_budget, inl_budget and transition_error in the sign-off run of
+       commit eb7d2fb; the README's table gives each row's margin.
+   * - 32
+     - The transfer bench reported offset_code = 0, a clipped code, while its own codes put the
+       first transition 1.2 to 2.6 LSB after zero interval.
+     - moderate
+     - The transfer bench prints offset_lsb, the signed intercept of the line through the 63
+       transitions from the tap crossings and the arbiters' threshold. Row offset holds it within
+       half an LSB of zero at every corner, which bounds its spread to 1 LSB. It is not yet
+       centred and stands in signoff/pending.
+     - row offset in the sign-off run of commit eb7d2fb.
