@@ -9,8 +9,9 @@ tt_027C_1v80 and ss_n20C_1v71. Findings 21 to 25 came from a review of the new c
 (finding 16's fix) by a reviewer who had no part in it, who worked cases through it by hand and with
 ``signoff sim`` on the schematic. Findings 26 to 30 came from a review of the specification's
 landing, which reran its sign-off in a clean clone and read the fifteen model characterisations of
-that run. Findings 31 and 32 came from the same review and concern the margins left on met rows. The table keeps the case, its severity, what changed and the run that covers it. "The
-sign-off run" is the ``signoff run`` of both configurations named in the README.
+that run. Findings 31 and 32 came from the same review and concern the margins left on met rows. The
+table keeps the case, its severity, what changed and the run that covers it. "The sign-off run" is
+the ``signoff run`` of both configurations named in the README.
 
 .. list-table::
    :header-rows: 1
