@@ -1,7 +1,7 @@
 import sys
 
 from linearity import LEAST_PER_LSB, SweepError, check_sweep, read_sweep, transitions
-from tdc_records import STAGES, RecordError, number, read_records, report
+from tdc_records import STAGES, RecordError, number, read_lines, read_records, report
 
 PARAMETER_NAMES = ("trim_code", "start", "stop", "offset", "done")
 
@@ -10,14 +10,8 @@ def read_offsets(path):
     """Arbiter offsets 1..63 in ps from the model's parameter file, every line of which must parse.
 
     Lines that begin with # are comments."""
-    try:
-        with open(path, encoding="utf-8", errors="replace") as parameters:
-            lines = parameters.read().splitlines()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}") from None
-
     offsets = {}
-    for line_number, line in enumerate(lines, 1):
+    for line_number, line in enumerate(read_lines(path), 1):
         words = line.split()
         if not words or words[0].startswith("#"):
             continue

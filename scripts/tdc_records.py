@@ -96,16 +96,18 @@ def parse_logic(words, where):
     return label, (int(code), valid == "1", late == "1")
 
 
-def read_records(path):
-    """Return the log's labels, in order of first appearance."""
+def read_lines(path):
     try:
-        with open(path, encoding="utf-8", errors="replace") as log:
-            lines = log.read().splitlines()
+        with open(path, encoding="utf-8", errors="replace") as text:
+            return text.read().splitlines()
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error.strerror}") from None
 
+
+def read_records(path):
+    """Return the log's labels, in order of first appearance."""
     labels = {}
-    for line_number, line in enumerate(lines, 1):
+    for line_number, line in enumerate(read_lines(path), 1):
         words = line.split()
         if not words or words[0] not in ("conversion", "taps", "completion", "release", "logic"):
             continue
