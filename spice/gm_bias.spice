@@ -15,8 +15,8 @@ xmp2a ngate pgate degen vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 p
 xmp2b ngate pgate degen vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmp2c ngate pgate degen vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmp2d ngate pgate degen vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 194 squares, about 23 kohm, sets 5 uA in each branch with the wells' body effect
-xr1 vdd degen vss sky130_fd_pr__res_generic_nd w=0.5 l=97
+* 195 squares, about 23 kohm, sets 5 uA in each branch with the wells' body effect
+xr1 vdd degen vss sky130_fd_pr__res_generic_nd w=0.5 l=97.5
 
 * NMOS MIRROR
 * W=6 L=6 for matching; the long channel also keeps the error from the unequal drains small
