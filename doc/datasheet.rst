@@ -100,33 +100,29 @@ Input requirements
 Results
 -------
 
-Every figure below comes from one ``bash .ci/run`` in a clean clone of commit f51726e
+Every figure below comes from one ``bash .ci/run`` in a clean clone of commit 914708d
 (``signoff run`` on both configurations). The transistor rows simulate the drawn array extracted
 with capacitance only, with the conditioners, bias and mirror on their schematics with estimated
 wire loads. The model rows come from the model characterised at the same corner and mismatch
 sample. A row with samples shows the worst of its five fixed-seed mismatch samples, and
 line_lsb_sigma their sigma. Every row of the specification is met. The macro's configuration
-ended SIGNOFF OPEN, because two of the project's own rows on the mismatch samples, line_lsb_sigma
-and stop_line, are unmet and stand in signoff/pending. The two stretch rows (dnl and lsb_tempco),
-which gate nothing, are missed and printed as unmet.
+ended SIGNOFF OPEN, because four of the project's own rows (stop_line, power_budget, offset and
+transition_error) are unmet and stand in signoff/pending. The two stretch rows (dnl and
+lsb_tempco), which gate nothing, are missed and printed as unmet.
 
 .. include:: results_table.rst
 
-Open items stand in signoff/pending. Beyond the rows, the crossings of the supply and temperature
-ranges put the stop line's mirror cascode out of saturation hot at 1.71 V (-49 mV of VDS - VDS,sat
-at ff, 105 C), although the array still converts there (design notes, "Mismatch and crossings", runs
-on the circuits of commit 8c564b8). The bias starts up at all four crossings, 0.011 % at ss, -20 C
-and 1.89 V (circuits of commit bfa9527, whose startup bench integrates with Gear's method). Over the
-five mismatch samples of the same run the line LSB spreads from 20.1 to 32.9 ps at tt_027C_1v80
-(sigma 5.5 ps), 18.7 to 34.5 ps at ss_n20C_1v71 (6.8 ps) and 19.0 to 28.6 ps at ff_105C_1v89 (4.1
-ps) before trim, and the stop line reaches 9.43 ns at ss_n20C_1v71, past the 9.0 ns of row
-stop_line.
+Open items stand in signoff/pending. Over the five mismatch samples of the same run the line LSB
+spreads from 22.6 to 24.2 ps at tt_027C_1v80 (sigma 0.61 ps), 21.5 to 22.8 ps at ss_n20C_1v71
+(0.60 ps) and 22.0 to 23.1 ps at ff_105C_1v89 (0.43 ps) before trim, and the stop line reaches
+9.35 ns at ss_n20C_1v71, past the 9.0 ns of row stop_line. The bias starts up at every corner and
+crossing, and the mirror cascodes keep at least 26 mV of VDS - VDS,sat at the crossings.
 
 Offset before trim: the code at zero interval reads 0 at every corner, since no code lies below 0.
 The line through the 63 transitions (each column's tap meeting point plus the arbiters' threshold,
-which the transfer bench's codes bracket) reads -1.92, -1.23 and -2.58 LSB at zero interval at
+which the transfer bench's codes bracket) reads -1.80, -1.12 and -2.49 LSB at zero interval at
 tt_027C_1v80, ss_n20C_1v71 and ff_105C_1v89: the codes read low by that much, mostly from the
-arbiters' threshold of 42.5, 25.2 and 50.9 ps. A user who needs the interval subtracts the offset;
+arbiters' threshold of 40.3, 23.2 and 53.3 ps. A user who needs the interval subtracts the offset;
 the macro does not yet centre it.
 
 Trim
@@ -151,19 +147,19 @@ Code LSB (ps) Note
 ==== ======== ====
 
 One step moves the LSB by about 1.4 ps, so the trim spans about -3.8 ps and +5.6 ps around the
-typical code. That covers corners but not the full mismatch spread of the line LSB (20.7 to 32.5 ps
-over five samples of the array bench at tt, commit 8c564b8), whose main source is the single diode
-of each line in the mirror. The control applies a new code only while disarmed and holds valid low
+typical code. That covers the corners and the line LSB's spread over mismatch (sigma 0.4 to
+0.6 ps in the model's samples). The table was measured on the single line diodes of commit
+ea2f21f and is not yet rerun on the unit strings. The control applies a new code only while disarmed and holds valid low
 for 80 cycles after it, which leaves at most 0.03 LSB of the settling error at full scale at
 ss_n20C_1v71 (design notes, "Trim settling").
 
 Power
 -----
 
-At 50 MHz the macro draws 1.487 mW at tt_027C_1v80 (row power, at most 1.5 mW), 1.256 mW at
-ss_n20C_1v71 and 1.969 mW at ff_105C_1v89, averaged over the eight conversions of the transfer
-bench. The bias and mirror take 275 uW of it at tt (212 and 352 uW at ss and ff), from the startup
-bench's operating point with the array on a supply branch of its own. The rest is the switching of
+At 50 MHz the macro draws 1.486 mW at tt_027C_1v80 (row power, at most 1.5 mW), 1.264 mW at
+ss_n20C_1v71 and 1.963 mW at ff_105C_1v89, averaged over the eight conversions of the transfer
+bench. The bias and mirror take 276 uW of it at tt (217 and 341 uW at ss and ff), from the
+operating point of the line_bias block bench on commit 914708d. The rest is the switching of
 the two lines, the arbiters and the line reset drivers. The control logic is not included.
 
 Plots

@@ -591,12 +591,82 @@ One diode sets each line
      the LSB read 20.54, 18.57, 14.50, 15.50 and 19.60 ps (sigma 2.62 ps), so line_lsb failed in
      samples 3 and 4, where iref runs high.
 
-  None of these was kept, and the macro keeps its single diodes, so rows line_lsb_sigma and
-  stop_line stand in signoff/pending. The attempts show what the fix needs: diodes of many
-  separate W=0.42 L=0.25 units (attempts 5 and 6 brought the diodes' share of the sigma under
-  1 ps), and a beta multiplier whose iref varies by about 2 % rather than 9-12 %, with a start-up
-  that brings its larger devices up inside the startup row's 12 us. That start-up must still be
-  caught by the planted start-up fault, which patches the pull-up xms1.
+  None of attempts 1 to 8 was kept. The clean-clone sign-off run of commit eb7d2fb, whose mirror
+  had gained the cascode resistor string and its capacitor, drew another die for each sample, and
+  its sample 4 read an LSB of 10.04 ps at ss_n20C_1v71. Row line_lsb failed there, and so did the
+  locked row inl (1.774 LSB), because the INL in LSB grows as the LSB shrinks. The single diodes
+  left every draw exposed.
+
+  9. Kept. The beta multiplier of attempt 2 (W=20 L=5 PMOS units, W=6 L=6 NMOS mirror) with its
+     resistor at 195 squares (iref 10.07 uA at tt_027C_1v80, as before, with a sigma of 2.1 % over
+     40 samples of the line_bias bench there), and each line diode built of parallel strings of
+     16 separate W=0.42 L=0.25 units, 19 strings on the start line and 17 on the stop line
+     (scripts/gen_line_diodes.py writes them). The old start-up injector moved charge
+     from pgate into ngate. With seven W=20 L=5 gates (about 6 pF) on pgate, ngate rose and its
+     detector turned the injector off before pgate had come down far enough for the loop to carry
+     itself. The start-up device now pulls pgate itself down while kick is high. The K units' wells
+     went from degen to vdd, because their large drains forward-biased into the wells from the zero
+     start and the start-up transient stopped at ss_n20C_1v71. In the clean-clone sign-off run of
+     commit 914708d the model bench's five samples read:
+
+     ============== =================================== ======= ==================== =========
+     Corner         LSB per sample (ps)                 Sigma   Stop line (ns)       INL max
+     ============== =================================== ======= ==================== =========
+     tt_027C_1v80   23.69, 24.24, 22.65, 23.16, 23.70   0.61    7.49 to 7.68         0.739
+     ss_n20C_1v71   22.50, 22.80, 21.50, 21.68, 22.67   0.60    9.11 to 9.35         0.934
+     ff_105C_1v89   22.74, 23.07, 22.03, 22.11, 22.49   0.43    6.52 to 6.68         0.793
+     ============== =================================== ======= ==================== =========
+
+     Rows line_lsb, line_lsb_sigma, inl and inl_budget are met at every corner. The same run gave
+     1.486 mW at tt_027C_1v80, droop shifts of 0.586, 0.449 and 0.691 LSB, start-up within
+     0.0024 % and the planted start-up fault still caught. The 576 unit devices add about a quarter
+     to the macro's device count, and with it to every whole-macro run's time.
+
+  The stop line still reads 9.11 to 9.35 ns at ss_n20C_1v71, 9.29 ns without mismatch, so row
+  stop_line stands in signoff/pending. The unit strings took its spread from about 0.3 ns to
+  0.1 ns, but its mean needs a faster stop line at the slow corner. The attempts that met it
+  (4 to 6, 8.6 to 8.9 ns) raised the stop current at ss, which the single beta multiplier with
+  its present currents does not do.
+
+Arbiter offset over mismatch
+----------------------------
+
+The arbiters' offsets spread with a sigma of 3.6 to 4.3 ps at ss_n20C_1v71, which sets most of the
+model's INL and DNL with mismatch, and their mean threshold of 23 to 53 ps puts the transfer's line
+1.1 to 2.5 LSB low at zero interval (row offset). The offset is a race between n1, which d pulls
+down through the data NMOS, and n2, which the clock footer empties. A resize was tried on a working
+tree of its own, on the single-diode line bias of commit 7f4f5ef, and is not yet in the macro:
+
+=========== ======================= =====================
+Device      Macro (W/L, um)         Resized (W/L, um)
+=========== ======================= =====================
+xmndata     0.42/0.8                0.8/0.7
+xmpclock2   0.84/0.15               0.42/0.15
+xmneval     2/0.15                  1.5/0.15
+xmnclock2   0.84/0.15               1.2/0.35
+xmpout      0.84/0.15               0.42/0.15
+xmnclock3   0.42/0.15               0.42/0.3
+xmnout      0.6/0.15                0.8/0.4
+tap loads   dummy clock and data    one PMOS of 1/0.15 on the start tap
+=========== ======================= =====================
+
+The data NMOS and the clock footer are both long, so that the two sides of the race keep pace over
+the corners, and the devices whose mismatch moves the race have the area. The dummy loads on both
+taps gave way to one PMOS on the start tap that balances the footer's load on the stop tap. The
+model bench there printed the offsets' mean and sigma, and the working tree gave:
+
+- offset sigma 0.86 to 0.92, 1.08 to 1.23 and 0.81 to 0.94 ps over five samples at tt_027C_1v80,
+  ss_n20C_1v71 and ff_105C_1v89, against 1.5 ps;
+- offset mean -0.5 to +0.2, -2.7 to -2.4 and +5.7 to +7.5 ps, and the transfer's offset_lsb
+  +0.078, +0.429 and -0.338 LSB, so row offset is met at every corner;
+- 1.471 mW at tt_027C_1v80 against 1.486 mW in the macro, and a stop line 0.2 ns faster at
+  ss_n20C_1v71 without mismatch;
+- the array's configuration passed DRC, LVS, extraction, its row and its fault on the redrawn
+  array.
+
+Its INL and DNL there still carry the single diodes' LSB spread (sample 4 at ss read an LSB of
+10.7 ps), so they cannot be judged until the resize runs on the unit-string line bias. That run,
+the redrawn layout and the model's new figures go in together.
 
 Bias coupling under a supply droop
 ----------------------------------
@@ -1275,6 +1345,17 @@ Two-core budget
   minutes. The same work has now taken 163, 184, 199 and 218 CPU minutes in four clean-clone runs,
   a spread of a third from the machine alone, and a two-core machine would need 82 to 109 minutes
   for it.
+
+  The clean-clone run of commit 914708d, the first with the unit-string line diodes (576 more
+  devices in the mirror) and the larger beta multiplier, took 58.5 minutes of wall time and
+  218 CPU minutes, with five runs at a time and two other workers' simulations on the machine.
+  From the file times of its run folders, transfer took 1,436-1,474 s a run, model 208-272 s,
+  droop 504-778 s, agreement about 995 s, tempco 282 s and startup 68-353 s. The macro's rows took
+  2,952 s and its faults 284 s. A first run of the same commit on the shared machine lost its three
+  transfer runs and one droop run to the kernel's out-of-memory killer and was stopped; the run
+  above kept the CI's own simulations out of the killer's reach and ran to the end. The shared
+  machine makes these times an upper bound, so the effect of the added devices is not yet measured
+  on its own.
 
 The notes below are from the first landing, on the schematic with the default solver.
 
