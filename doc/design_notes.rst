@@ -601,10 +601,12 @@ One diode sets each line
      resistor at 195 squares (iref 10.07 uA at tt_027C_1v80, as before, with a sigma of 2.1 % over
      40 samples of the line_bias bench there), and each line diode built of parallel strings of
      16 separate W=0.42 L=0.25 units, 19 strings on the start line and 17 on the stop line
-     (scripts/gen_line_diodes.py writes them). The old start-up injector moved charge
-     from pgate into ngate. With seven W=20 L=5 gates (about 6 pF) on pgate, ngate rose and its
-     detector turned the injector off before pgate had come down far enough for the loop to carry
-     itself. The start-up device now pulls pgate itself down while kick is high. The K units' wells
+     (scripts/gen_line_diodes.py writes them). With seven W=20 L=5 gates (about 6 pF) on pgate,
+     pgate ended the supply ramp 0.44 V above vdd at ss_n20C_1v71, and the old injector, which
+     moved charge from pgate into ngate, passed only 1-2 uA while kick stayed high. The loop came
+     up at 13.5-14.5 us, after the startup row's 12 us. The start-up device now pulls pgate itself
+     down while kick is high. The planted start-up fault now also fails at ff_105C_1v89, where
+     leakage no longer starts the larger loop. The K units' wells
      went from degen to vdd, because their large drains forward-biased into the wells from the zero
      start and the start-up transient stopped at ss_n20C_1v71. In the clean-clone sign-off run of
      commit 914708d the model bench's five samples read:
@@ -625,8 +627,12 @@ One diode sets each line
   The stop line still reads 9.11 to 9.35 ns at ss_n20C_1v71, 9.29 ns without mismatch, so row
   stop_line stands in signoff/pending. The unit strings took its spread from about 0.3 ns to
   0.1 ns, but its mean needs a faster stop line at the slow corner. The attempts that met it
-  (4 to 6, 8.6 to 8.9 ns) raised the stop current at ss, which the single beta multiplier with
-  its present currents does not do.
+  (4 to 6, 8.6 to 8.9 ns) raised the stop current at ss. About a quarter more stop current at ss
+  would be needed, and the same current then puts the stop cascode xmcstop out of saturation at
+  the hot crossings (-117 and -51 mV with 12 stop strings at ff, 105 C, 1.71 V and ss, 105 C,
+  1.89 V). A stop leg without its cascode kept at least 93 mV at every point and gave an 8.80 ns
+  stop line at ss in the array bench, but it changes the mirror that the startup bench's
+  headroom walk names, and it was not taken.
 
 Arbiter offset over mismatch
 ----------------------------
