@@ -3,6 +3,8 @@ import argparse
 import pathlib
 import textwrap
 
+from gen_vernier_array import mos
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MIRROR = ROOT / "spice" / "starve_mirror.spice"
 SECTION = "* LINE DIODES"
@@ -16,13 +18,6 @@ STOP_STRINGS = 17
 STOP_UNITS = 16
 
 
-def mos(name, drain, gate, source):
-    area = round(0.29 * UNIT_WIDTH, 4)
-    perimeter = round(2 * (UNIT_WIDTH + 0.29), 4)
-    return (f"{name} {drain} {gate} {source} vss sky130_fd_pr__nfet_01v8 w={UNIT_WIDTH} l={UNIT_LENGTH} "
-            f"ad={area} as={area} pd={perimeter} ps={perimeter}")
-
-
 def diode(line, strings, units):
     bias = f"vbn_{line}"
     lines = []
@@ -31,7 +26,7 @@ def diode(line, strings, units):
         for unit in range(1, units + 1):
             source = "vss" if unit == units else f"{line}_diode{string}_{unit}"
             name = f"xmn{line}" if (string, unit) == (1, 1) else f"xmn{line}{string}_{unit}"
-            lines.append(mos(name, drain, bias, source))
+            lines.append(mos(name, drain, bias, source, "vss", "nfet_01v8", UNIT_WIDTH, UNIT_LENGTH))
             drain = source
     return lines
 
