@@ -83,7 +83,7 @@ foreach device xbias.xcore.xmn1 xbias.xcore.xmn2 xmirror.xmnin1 xmirror.xmnin2 x
 end
 
 * mirror units, leg by leg; a trim leg counts only while its bit is on
-compose leg_units values 6 49 85 1 2 4
+compose leg_units values 6 41 85 1 2 4
 compose leg_on values 1 1 1 0 0 0
 let bit = 0
 while bit < 3

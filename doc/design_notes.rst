@@ -793,6 +793,85 @@ Attempts
   and ff_105C_1v89 (``signoff sim signoff/selkie_vernier.toml droop --corner C -j 1``), within row
   droop_budget's 1.0 LSB at every corner.
 
+Supply that stays low
+---------------------
+
+Code shift after a lasting droop
+  The droop bench holds each droop for about 11 ns and releases it before the next launch, so the
+  bias never settles on the low supply. A new bench, droop_lasting, starts its drooped run from an
+  operating point 90 mV below the supply (1.80 to 1.71 V, or 1.89 to 1.80 V at 1.89 V), converts
+  at 0.8 ns in the first operating conversion on that supply and recovers with a 1 ns edge from
+  the launch edge of the next. Both are judged against the same conversion on the steady supply,
+  at the three corners and at the ten other crossings of supply (1.71 and 1.89 V) and temperature
+  (-20 and 105 C) with each process. On the circuits of commit 4703aec it read +2.456 LSB on the
+  settled supply and +2.285 LSB across the recovery edge at ss_n20C_1v71 and 105 C
+  (``signoff sim signoff/selkie_vernier.toml droop_lasting --corner ss_n20C_1v71 --at temp=105``).
+  The MiM capacitors from vdd to vbn_start correct a fast edge only, and the line diodes restore
+  vbn_start within a few hundred nanoseconds, so a droop that lasts carries the whole static loss
+  of LSB into every conversion.
+
+  The static part was measured with the array bench on the extracted array, its bias and mirror
+  at 1.71, 1.80 and 1.89 V (``signoff sim ... array --corner C --at vdd=1.71,1.80,1.89 --at
+  temp=-20,105``). The shift is the move of the point where the skew of the steady supply's code
+  37 is met, from the taps of the two runs, with the arbiters' threshold held:
+
+  =========== ================= =================== =================
+  Process,    Shift 1.80 to     Shift 1.89 to       Shift 1.80 to
+  temperature 1.71 V (LSB),     1.80 V (LSB),       1.71 V, 1.89 to
+              commit 4703aec    commit 4703aec      1.80 V, attempt 1
+  =========== ================= =================== =================
+  tt, -20 C   +1.04             +0.67               -0.40, -0.79
+  tt, 105 C   +1.49             +1.06               +0.10, +0.09
+  ss, -20 C   +1.68             +1.05               -0.34, -0.23
+  ss, 105 C   +2.35             +1.81               +0.98, +0.44
+  ff, -20 C   +0.99             +0.38               -0.71, -0.85
+  ff, 105 C   +1.16             +0.99               +0.15, -0.21
+  =========== ================= =================== =================
+
+  A small DC deck on the kit's models gave the start diode 6.0 and 7.4 kOhm at ss at -20 and 105 C
+  and 5.4 and 6.6 kOhm at tt. A resistor R from vdd to vbn_start then lowers vbn_start by the
+  supply step times the diode's resistance over R, and holds it at DC. Its current replaces mirror
+  units one for one, so the line current and the supply power stay.
+
+  1. 900 squares of res_generic_nd (W=0.5 L=450) and 41 start units, on a working tree: the table
+     above. droop_lasting read 0.911 LSB at ss_n20C_1v71 and 105 C (settled supply +0.911,
+     recovery edge +0.582). The array's LSB at tt_027C_1v80 rose from 24.74 to 25.15 ps.
+  2. 900 squares and 42 start units: droop_lasting at all thirteen points read at most 1.089 LSB
+     (ss, 105 C, 1.71 V, settled supply), then 0.921 (ss, 105 C, 1.89 V), 0.907 (ss, -20 C,
+     1.89 V) and 0.891 (tt, 105 C, 1.89 V), those three across the recovery edge.
+  3. 800 squares (W=0.5 L=400) and 41 start units, kept. droop_lasting at the thirteen points
+     (``signoff sim -j 4 signoff/selkie_vernier.toml droop_lasting``), on the working tree of
+     this change:
+
+  ==================== ============= ============= =========
+  Point                Settled       Recovery      Row
+                       (LSB)         (LSB)         (LSB)
+  ==================== ============= ============= =========
+  tt_027C_1v80         -0.710        -0.191        0.710
+  ss_n20C_1v71         -0.140        +0.527        0.527
+  ff_105C_1v89         -0.141        +0.622        0.622
+  tt, -20 C, 1.71 V    -0.612        +0.661        0.661
+  tt, -20 C, 1.89 V    -0.544        +0.700        0.700
+  tt, 105 C, 1.71 V    -0.166        +0.128        0.166
+  tt, 105 C, 1.89 V    -0.002        +0.617        0.617
+  ss, -20 C, 1.89 V    -0.713        +0.623        0.713
+  ss, 105 C, 1.71 V    +0.875        +0.599        0.875
+  ss, 105 C, 1.89 V    +0.302        +0.678        0.678
+  ff, -20 C, 1.71 V    -0.667        +0.316        0.667
+  ff, -20 C, 1.89 V    -0.817        +0.473        0.817
+  ff, 105 C, 1.71 V    -0.149        +0.381        0.381
+  ==================== ============= ============= =========
+
+  The correction is the supply step over R times I_start, and I_start of the constant-gm bias
+  grows as the mobility falls, so it is weakest where the loss is largest, at the slow process
+  when hot, and strongest at the fast process when cold. Across the recovery edge the codes read
+  0.3 to 1.3 LSB higher than on the settled supply at every point but ss at 105 C and 1.71 V: the
+  stages' precharged nodes still sit at the low supply's level while the restoring inverters
+  switch at the new one, the effect that parts the droop bench's cases before and between the
+  edges. The resistor does not touch the stop line, so the droop bench still read 0.442, -0.448
+  and -0.045 LSB at ss_n20C_1v71 before, between and at catch-up, and the startup bench 76.8, 63.5
+  and 68.2 mV of headroom at the three corners, as before.
+
 Cascode headroom at the crossings
 ---------------------------------
 

@@ -9,8 +9,8 @@ tt_027C_1v80 and ss_n20C_1v71. Findings 21 to 25 came from a review of the new c
 (finding 16's fix) by a reviewer who had no part in it, who worked cases through it by hand and with
 ``signoff sim`` on the schematic. Findings 26 to 30 came from a review of the specification's
 landing, which reran its sign-off in a clean clone and read the fifteen model characterisations of
-that run. Findings 31 and 32 came from the same review and concern the margins left on met rows. The
-table keeps the case, its severity, what changed and the run that covers it. "The sign-off run" is
+that run. Findings 31 and 32 came from the same review and concern the margins left on met rows.
+Finding 33 came from a droop that lasts, run at the slow, hot crossing. The table keeps the case, its severity, what changed and the run that covers it. "The sign-off run" is
 the ``signoff run`` of both configurations named in the README.
 
 .. list-table::
@@ -290,3 +290,9 @@ the ``signoff run`` of both configurations named in the README.
        half an LSB of zero at every corner, which bounds its spread to 1 LSB. It is not yet
        centred and stands in signoff/pending.
      - row offset in the sign-off run of commit 914708d.
+   * - 33
+     - After 90 mV of droop that lasts, the bias settles low and the mid-scale code moved 2.46 LSB
+       at ss, 105 C, 1.71 V (extracted).
+     - serious
+     - A resistor from vdd to vbn_start holds the start line's supply correction at DC.
+     - row droop_lasting and its crossing rows (design notes, "Supply that stays low").

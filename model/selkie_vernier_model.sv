@@ -15,7 +15,7 @@ module selkie_vernier_model #(
 );
 
   localparam int STAGES = 63;
-  localparam real START_UNITS = 49.0;  // start line mirror units at trim code 0
+  localparam real START_UNITS = 49.0;  // start line current at trim code 0 in mirror units, with the supply resistor as eight
 
   // DELAYS AND OFFSETS IN PS
   real start_delay [0:STAGES];  // 0: pin to line input, K: tap K-1 to tap K

@@ -107,19 +107,26 @@ def plot_lsb(spec, output):
 
 
 # DROOP RESPONSE
+def droop_shifts(spec, bench, corner, cases):
+    text = (runs(spec, bench, corner)[0] / "post.log").read_text()
+    shifts = dict(re.findall(r"(?m)^(\w+) code \d+ shift (\S+) LSB$", text))
+    if set(cases) - set(shifts):
+        raise SystemExit(f"error: the {bench} post log at {corner} lacks a case")
+    return [float(shifts[case]) for case in cases]
+
+
 def plot_droop(spec, output):
     figure, axes = plt.subplots(figsize=SIZE)
-    cases = ["before", "between", "catchup"]
+    labels = ["droop before\nstart", "droop between\nedges", "droop at\ncatch-up", "settled low\nsupply",
+              "recovery at\nlaunch"]
     for offset, corner in enumerate(CORNERS):
-        text = (runs(spec, "droop", corner)[0] / "post.log").read_text()
-        shifts = dict(re.findall(r"(?m)^(\w+) code \d+ shift (\S+) LSB$", text))
-        if set(cases) - set(shifts):
-            raise SystemExit(f"error: the droop post log at {corner} lacks a case")
-        axes.bar([index + 0.27 * (offset - 1) for index in range(3)], [float(shifts[c]) for c in cases],
-                 width=0.27, color=COLOURS[corner], label=corner)
+        shifts = droop_shifts(spec, "droop", corner, ["before", "between", "catchup"])
+        shifts += droop_shifts(spec, "droop_lasting", corner, ["lasting", "recovery"])
+        axes.bar([index + 0.27 * (offset - 1) for index in range(len(labels))], shifts, width=0.27,
+                 color=COLOURS[corner], label=corner)
     axes.axhline(2, color="grey", linestyle="--", linewidth=0.8)
     axes.axhline(-2, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xticks(range(3), ["droop before start", "droop between edges", "droop at catch-up"])
+    axes.set_xticks(range(len(labels)), labels, fontsize=8)
     axes.set_ylabel("mid-scale shift (LSB)")
     axes.grid(alpha=0.3, axis="y")
     axes.legend(fontsize=7)

@@ -12,7 +12,7 @@ xcstop vss vbn_stop vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=2
 * At a fixed vbn the stop stage slows more than the start stage when vdd drops. A fast droop must
 * therefore lower vbn_start alone, by about 4 % of the droop. MiM capacitors hold that share at every
 * corner, where a MOS capacitor to vdd sits near its threshold and loses most of it at ss_n20C_1v71.
-* The diodes hold vbn at DC.
+* At DC the diodes hold vbn, and the mirror's supply resistor holds the same share on vbn_start.
 xcstartvdd1 vdd vbn_start sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3 ; largest square under the bias line, about 0.22 pF
 xcstartvdd2 vdd vbn_start sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
 xcstartvdd3 vdd vbn_start sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
