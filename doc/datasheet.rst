@@ -162,6 +162,11 @@ bench. The bias and mirror take 276 uW of it at tt (217 and 341 uW at ss and ff)
 operating point of the line_bias block bench on commit 914708d. The rest is the switching of
 the two lines, the arbiters and the line reset drivers. The control logic is not included.
 
+The figure holds for the transfer bench's interval sequence (codes 0, 0, 8, 18, 28, 38, 48 and 63)
+and for a steady interval. Every q that changes state between conversions charges its arbiter's
+output stage, buffer, keeper and route and adds to the power, so intervals that swing the code
+across the range every conversion exceed the 1.5 mW of row power.
+
 Plots
 -----
 

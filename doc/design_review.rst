@@ -10,7 +10,8 @@ tt_027C_1v80 and ss_n20C_1v71. Findings 21 to 25 came from a review of the new c
 ``signoff sim`` on the schematic. Findings 26 to 30 came from a review of the specification's
 landing, which reran its sign-off in a clean clone and read the fifteen model characterisations of
 that run. Findings 31 and 32 came from the same review and concern the margins left on met rows.
-Finding 33 came from a droop that lasts, run at the slow, hot crossing. The table keeps the case, its severity, what changed and the run that covers it. "The sign-off run" is
+Finding 33 came from a droop that lasts, run at the slow, hot crossing, and finding 34 from a
+reading of the power figure against the code activity. The table keeps the case, its severity, what changed and the run that covers it. "The sign-off run" is
 the ``signoff run`` of both configurations named in the README.
 
 .. list-table::
@@ -296,3 +297,9 @@ the ``signoff run`` of both configurations named in the README.
      - serious
      - A resistor from vdd to vbn_start holds the start line's supply correction at DC.
      - row droop_lasting and its crossing rows (design notes, "Supply that stays low").
+   * - 34
+     - The power figure did not name its interval sequence, and codes that swing across the range
+       every conversion draw more than 1.5 mW at tt_027C_1v80.
+     - minor
+     - The README and the datasheet name the transfer bench's sequence and that case.
+     - documents only.

@@ -111,6 +111,10 @@ is not yet centred. The range is 63 LSB at every corner, since every done toggle
 ns before the capture. Conversions c9 (no stop edge) and c10 (stop edge 14 ns after launch) set late
 at every corner. The agreement bench's eight codes differed by at most one code, at its limit. The
 power at tt (0.9 % under its row) and the agreement (at its limit) are the tightest met rows.
+The power figure holds for the transfer bench's interval sequence (codes 0, 0, 8, 18, 28, 38, 48
+and 63) and for a steady interval. Every q that changes state between conversions charges its
+arbiter's output stage, buffer, keeper and route and adds to it, so intervals that swing the code
+across the range every conversion exceed the 1.5 mW of row power.
 signoff/pending lists the unmet own rows, the stretch rows' misses and the CI's CPU time.
 
 ## Conversion timing
