@@ -10,6 +10,7 @@ CORNERS = ["tt_027C_1v80", "ss_n20C_1v71", "ff_105C_1v89"]
 SOURCES = {
     "transfer": "extracted array, schematic bias and conditioners",
     "droop": "extracted array, schematic bias and conditioners",
+    "droop_lasting": "extracted array, schematic bias and conditioners",
     "startup": "schematic bias, extracted array as load",
     "stability": "schematic",
     "model": "model, from the extracted array",
