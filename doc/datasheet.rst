@@ -87,10 +87,10 @@ Input requirements
 - Each input carries one clean rising edge a cycle. Two stop edges in one cycle are outside the
   specification.
 - The stop input must stay high until the stop edge has passed the last stage. At
-  ss_n20C_1v71 the extracted stop line took 9.06 ns from the stop edge to its last tap (line_margin
-  of 0.94 ns in a 10 ns high time), so the stop input must stay high for at least 9.6 ns, which
-  keeps the 0.5 ns of row line_margin on a nominal die. Under mismatch the stop line reached
-  9.43 ns in one of the five samples at that corner.
+  ss_n20C_1v71 the extracted stop line took 8.99 ns from the stop edge to its last tap (line_margin
+  of 1.01 ns in a 10 ns high time, clean-clone run of commit 14dd28c), so the stop input must stay
+  high for at least 9.5 ns, which keeps the 0.5 ns of row line_margin on a nominal die. Under
+  mismatch the stop line reached 9.31 ns in one of the five samples at that corner.
 - Intervals must stay below 10 ns (half the period). A stop edge that rises after the start input
   has fallen finds the start line reset and reads code 0. Between about 10 ns and 12 ns this is a
   valid underflow that the logic cannot tell apart (finding 23 of the design review), and later
@@ -100,38 +100,47 @@ Input requirements
 Results
 -------
 
-Every figure below comes from one ``bash .ci/run`` in a clean clone of commit 914708d
+Every figure below comes from one ``bash .ci/run`` in a clean clone of commit 14dd28c
 (``signoff run`` on both configurations). The transistor rows simulate the drawn array extracted
 with capacitance only, with the conditioners, bias and mirror on their schematics with estimated
 wire loads. The model rows come from the model characterised at the same corner and mismatch
 sample. A row with samples shows the worst of its five fixed-seed mismatch samples, and
-line_lsb_sigma their sigma. Every row of the specification is met. The macro's configuration
-ended SIGNOFF OPEN, because four of the project's own rows (stop_line, power_budget, offset and
-transition_error) are unmet and stand in signoff/pending. The two stretch rows (dnl and
-lsb_tempco), which gate nothing, are missed and printed as unmet.
+line_lsb_sigma their sigma. Every row of the specification is met. Four of the project's own rows
+(stop_line, power_budget, inl_budget and offset) are unmet and stand in signoff/pending. The
+stretch row lsb_tempco is met and the stretch row dnl, which gates nothing, is missed.
 
 .. include:: results_table.rst
 
 Open items stand in signoff/pending. Over the five mismatch samples of the same run the line LSB
-spreads from 22.6 to 24.2 ps at tt_027C_1v80 (sigma 0.61 ps), 21.5 to 22.8 ps at ss_n20C_1v71
-(0.60 ps) and 22.0 to 23.1 ps at ff_105C_1v89 (0.43 ps) before trim, and the stop line reaches
-9.35 ns at ss_n20C_1v71, past the 9.0 ns of row stop_line. The bias starts up at every corner and
-crossing, and the mirror cascodes keep at least 26 mV of VDS - VDS,sat at the crossings.
+spreads from 22.6 to 24.9 ps at tt_027C_1v80 (sigma 0.87 ps), 20.7 to 23.2 ps at ss_n20C_1v71
+(0.96 ps) and 22.2 to 24.3 ps at ff_105C_1v89 (0.81 ps) before trim, and the stop line reaches
+9.31 ns at ss_n20C_1v71, past the 9.0 ns of row stop_line. The INL with mismatch reaches 1.219 LSB
+in one sample at ss_n20C_1v71, inside row inl and past the 1.0 LSB of row inl_budget. The bias
+starts up at every corner and crossing, and the mirror cascodes keep at least 26 mV of VDS -
+VDS,sat at the crossings.
+
+Supply droop: a short 90 mV droop with a 1 ns edge shifts the mid-scale code by at most 0.681 LSB
+(row droop), whether it lands before the start edge, between the edges or at catch-up. A supply
+that has sat 90 mV low until the bias settled shifts it by at most 0.875 LSB (row droop_lasting and
+its crossing rows, worst at ss, 105 C and 1.71 V), in the first operating conversion on it and in
+the one that carries its 1 ns recovery edge from the launch edge. The mirror's supply resistor
+holds the start line's share of the supply at DC, and the MiM capacitors in the array hold it
+through a fast edge.
 
 Offset before trim: the code at zero interval reads 0 at every corner, since no code lies below 0.
 The line through the 63 transitions (each column's tap meeting point plus the arbiters' threshold,
-which the transfer bench's codes bracket) reads -1.80, -1.12 and -2.49 LSB at zero interval at
+which the transfer bench's codes bracket) reads -1.79, -1.17 and -2.66 LSB at zero interval at
 tt_027C_1v80, ss_n20C_1v71 and ff_105C_1v89: the codes read low by that much, mostly from the
-arbiters' threshold of 40.3, 23.2 and 53.3 ps. A user who needs the interval subtracts the offset;
+arbiters' threshold of 40.1, 22.7 and 58.7 ps. A user who needs the interval subtracts the offset;
 the macro does not yet centre it.
 
 Trim
 ----
 
-The trim bits add mirror units to the start line (1, 2 and 4 units on 49), so a higher code speeds
-the start line and lowers the LSB. The table gives the LSB of the extracted array at
-tt_027C_1v80 from the array bench (``signoff sim ... array --at trim_code=N``, one conversion at
-2.6 ns, circuits of commit ea2f21f).
+The trim bits add mirror units to the start line (1, 2 and 4 units on 41 and a supply resistor that
+carries about as much as eight), so a higher code speeds the start line and lowers the LSB. The
+table gives the LSB of the extracted array at tt_027C_1v80 from the array bench (``signoff sim ...
+array --at trim_code=N``, one conversion at 2.6 ns, circuits of commit ea2f21f).
 
 ==== ======== ====
 Code LSB (ps) Note
@@ -147,25 +156,26 @@ Code LSB (ps) Note
 ==== ======== ====
 
 One step moves the LSB by about 1.4 ps, so the trim spans about -3.8 ps and +5.6 ps around the
-typical code. That covers the corners and the line LSB's spread over mismatch (sigma 0.4 to
-0.6 ps in the model's samples). The table was measured on the single line diodes of commit
-ea2f21f and is not yet rerun on the unit strings. The control applies a new code only while disarmed and holds valid low
-for 80 cycles after it, which leaves at most 0.03 LSB of the settling error at full scale at
-ss_n20C_1v71 (design notes, "Trim settling").
+typical code. That covers the corners and the line LSB's spread over mismatch (sigma 0.8 to 1.0 ps
+in the model's samples). The table was measured on the single line diodes of commit ea2f21f and is
+not yet rerun on the unit strings or with the supply resistor. The control applies a new code only
+while disarmed and holds valid low for 80 cycles after it, which leaves at most 0.03 LSB of the
+settling error at full scale at ss_n20C_1v71 (design notes, "Trim settling").
 
 Power
 -----
 
-At 50 MHz the macro draws 1.486 mW at tt_027C_1v80 (row power, at most 1.5 mW), 1.264 mW at
-ss_n20C_1v71 and 1.963 mW at ff_105C_1v89, averaged over the eight conversions of the transfer
+At 50 MHz the macro draws 1.488 mW at tt_027C_1v80 (row power, at most 1.5 mW), 1.266 mW at
+ss_n20C_1v71 and 1.964 mW at ff_105C_1v89, averaged over the eight conversions of the transfer
 bench. The bias and mirror take 276 uW of it at tt (217 and 341 uW at ss and ff), from the
-operating point of the line_bias block bench on commit 914708d. The rest is the switching of
+operating point of the line_bias block bench on commit 914708d, not rerun since the supply
+resistor took over the current of eight start units. The rest is the switching of
 the two lines, the arbiters and the line reset drivers. The control logic is not included.
 
-The figure holds for the transfer bench's interval sequence (codes 0, 0, 8, 18, 28, 38, 48 and 63)
-and for a steady interval. Every q that changes state between conversions charges its arbiter's
-output stage, buffer, keeper and route and adds to the power, so intervals that swing the code
-across the range every conversion exceed the 1.5 mW of row power.
+The figure holds for the transfer bench's interval sequence (codes 0, 0, 8, 19, 29, 39, 50 and 63 at
+tt_027C_1v80) and for a steady interval. Every q that changes state between conversions charges its
+arbiter's output stage, buffer, keeper and route and adds to the power, so intervals that swing the
+code across the range every conversion exceed the 1.5 mW of row power.
 
 Plots
 -----
@@ -188,7 +198,10 @@ LSB at the three corners on the extracted array, and over temperature on the sch
 
 .. image:: datasheet_droop.png
 
-Shift of the mid-scale code under a 90 mV droop with a 1 ns edge, for the three droop instants.
+Shift of the mid-scale code under a 90 mV droop with a 1 ns edge: a short droop that lands before
+the start edge, between the edges or at catch-up (droop bench), and a supply that has settled 90 mV
+low, in a conversion on it and in the one that carries its recovery edge from the launch edge
+(droop_lasting bench).
 
 .. image:: vernier_array_layout.png
 

@@ -872,6 +872,25 @@ Code shift after a lasting droop
   and -0.045 LSB at ss_n20C_1v71 before, between and at catch-up, and the startup bench 76.8, 63.5
   and 68.2 mV of headroom at the three corners, as before.
 
+  The clean-clone run of commit 14dd28c printed the same thirteen figures. It also read the droop
+  bench at 0.681, 0.448 and 0.680 LSB, an LSB of 24.03, 22.52 and 23.93 ps (24.88, 23.94 and 23.67
+  ps on commit 914708d) and 1.488 mW at tt_027C_1v80 (1.486 mW). The stretch row lsb_tempco fell
+  from 16.7 % to 2.4 %. The resistor carries about a quarter less at 105 C than at -20 C (its
+  temperature coefficient and a higher vbn_start), which slows the start line when hot, where the
+  LSB fell before. The transition error fell from 0.388 to 0.152 LSB; that change was not traced.
+
+INL budget missed on a new mismatch draw
+  The same run read the model's INL with mismatch at 1.101 and 1.219 LSB in samples 1 and 2 at
+  ss_n20C_1v71, against 0.934 LSB at worst on commit 914708d and the 1.0 LSB of row inl_budget.
+  The start leg lost eight mirror units, and every device after them in the netlist, the whole
+  array among them, took a new mismatch draw for each seed, as with the mirror's added devices of
+  commit eb7d2fb. The line LSB's sigma went from 0.60 to 0.96 ps at ss_n20C_1v71 with it. In
+  sample 2 the arbiters' offsets spread over 27.6 to 49.8 ps, about one LSB, and its DNL reached
+  1.031 LSB. The arbiter resize of "Arbiter offset over mismatch" targets exactly this spread but
+  is not in the macro, so inl_budget stands in signoff/pending. Keeping 49 narrower start units
+  would have kept the old draw. It was not done, because it chooses the samples rather than the
+  circuit.
+
 Cascode headroom at the crossings
 ---------------------------------
 
@@ -1441,6 +1460,14 @@ Two-core budget
   above kept the CI's own simulations out of the killer's reach and ran to the end. The shared
   machine makes these times an upper bound, so the effect of the added devices is not yet measured
   on its own.
+
+  The clean-clone run of commit 14dd28c added the droop_lasting bench at thirteen points and took
+  72.5 minutes of wall time and 376 CPU minutes, five runs at a time on eight cores with nothing
+  else on the machine. From the file times of its run folders, droop_lasting took 432-486 s a run
+  (99 minutes in all), transfer 1,555-1,606 s, model 293-397 s, droop 683-726 s, agreement
+  1,284 s, tempco 385 s and startup 80-133 s. Each droop_lasting run is a 34 ns reference and a
+  54 ns drooped transient of the whole macro, each from its own operating point, and the bench
+  cannot share the droop bench's reference, since benches share no results.
 
 The notes below are from the first landing, on the schematic with the default solver.
 

@@ -226,10 +226,10 @@ the ``signoff run`` of both configurations named in the README.
        stop_line hold them on its samples. Each line diode is now built of parallel strings of 16
        separate W=0.42 L=0.25 units, and the beta multiplier of W=20 L=5 units with a start-up that
        pulls its PMOS gates down keeps iref's spread near 2 % (design notes, "Line bias over
-       mismatch", attempt 9). The LSB's sigma is 0.61, 0.60 and 0.43 ps. The stop line still reads
-       up to 9.35 ns at ss against 9.0 ns.
+       mismatch", attempt 9). The LSB's sigma is 0.87, 0.96 and 0.81 ps. The stop line still reads
+       up to 9.31 ns at ss against 9.0 ns.
      - rows line_lsb, line_lsb_sigma, inl and stop_line on the model bench's samples in the sign-off
-       run of commit 914708d; stop_line stands in signoff/pending.
+       run of commit 14dd28c; stop_line stands in signoff/pending.
    * - 27
      - The whole CI needs 258-298 CPU minutes, more than the 120 minutes that a two-core machine
        has for it.
@@ -241,9 +241,10 @@ the ``signoff run`` of both configurations named in the README.
        notes, "Two-core budget"). None of them keeps the figures and saves more than a few per
        cent; bypass saved 15 % but moved the droop row and broke three of five mismatch samples.
        The CI still takes more than 150 CPU minutes.
-     - the sign-off runs of commits 8e9c364, 8907b43, f51726e, 5bb6106 and 914708d, 184, 163,
-       199, 218 and 218 CPU minutes and 44.5, 39.8, 48.6, 52.6 and 58.5 minutes on eight cores,
-       per bench in the design notes; ci_cpu_time in signoff/pending.
+     - the sign-off runs of commits 8e9c364, 8907b43, f51726e, 5bb6106, 914708d and 14dd28c, 184,
+       163, 199, 218, 218 and 376 CPU minutes and 44.5, 39.8, 48.6, 52.6, 58.5 and 72.5 minutes on
+       eight cores (the last with the droop_lasting bench), per bench in the design notes;
+       ci_cpu_time in signoff/pending.
    * - 28
      - The vbn tracks (about 390 ohm) and the outer rails (about 115 ohm) were fed from the west
        end only, which capacitance-only extraction cannot show: by hand 5-6 mV of vbn dip and
@@ -277,11 +278,11 @@ the ``signoff run`` of both configurations named in the README.
      - Own rows power_budget (1.30 mW), droop_budget (1.0 LSB), inl_budget (1.0 LSB) and
        transition_error (0.3 LSB), each recorded attempt by attempt in the design notes. The droop
        comes from the bias lines' coupling to vdd and is fixed there by MiM capacitors on
-       vbn_start (design notes, "Bias coupling under a supply droop"). The unit-string line diodes
-       brought the INL with mismatch to 0.93 LSB at worst. Power and the transition error stand
-       in signoff/pending with their figures.
+       vbn_start (design notes, "Bias coupling under a supply droop"). The transition error is met
+       (0.152 LSB). Power and the INL with mismatch (1.219 LSB at ss on the mismatch draw since
+       the supply resistor) stand in signoff/pending with their figures.
      - rows droop_budget, power_budget, inl_budget and transition_error in the sign-off run of
-       commit 914708d; the README's table gives each row's margin.
+       commit 14dd28c; the README's table gives each row's margin.
    * - 32
      - The transfer bench reported offset_code = 0, a clipped code, while its own codes put the
        first transition 1.2 to 2.6 LSB after zero interval.
@@ -290,13 +291,13 @@ the ``signoff run`` of both configurations named in the README.
        transitions from the tap crossings and the arbiters' threshold. Row offset holds it within
        half an LSB of zero at every corner, which bounds its spread to 1 LSB. It is not yet
        centred and stands in signoff/pending.
-     - row offset in the sign-off run of commit 914708d.
+     - row offset in the sign-off run of commit 14dd28c.
    * - 33
      - After 90 mV of droop that lasts, the bias settles low and the mid-scale code moved 2.46 LSB
        at ss, 105 C, 1.71 V (extracted).
      - serious
      - A resistor from vdd to vbn_start holds the start line's supply correction at DC.
-     - row droop_lasting and its crossing rows (design notes, "Supply that stays low").
+     - row droop_lasting and its crossing rows in the sign-off run of commit 14dd28c.
    * - 34
      - The power figure did not name its interval sequence, and codes that swing across the range
        every conversion draw more than 1.5 mW at tt_027C_1v80.
