@@ -11,8 +11,9 @@ tt_027C_1v80 and ss_n20C_1v71. Findings 21 to 25 came from a review of the new c
 landing, which reran its sign-off in a clean clone and read the fifteen model characterisations of
 that run. Findings 31 and 32 came from the same review and concern the margins left on met rows.
 Finding 33 came from a droop that lasts, run at the slow, hot crossing, and finding 34 from a
-reading of the power figure against the code activity. The table keeps the case, its severity, what changed and the run that covers it. "The sign-off run" is
-the ``signoff run`` of both configurations named in the README.
+reading of the power figure against the code activity. The table keeps the case, its severity, what
+changed and the run that covers it. "The sign-off run" is the ``signoff run`` of both configurations
+named in the README.
 
 .. list-table::
    :header-rows: 1
