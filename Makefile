@@ -6,6 +6,8 @@ CORNERS := tt_027C_1v80 ss_n20C_1v71 ff_105C_1v89
 CORES := $(shell n=$$(nproc); m=$$(awk '/^MemTotal:/ {print int($$2 / 4000000)}' /proc/meminfo); \
 	[ $$m -lt $$n ] && n=$$m; [ $$n -lt 1 ] && n=1; echo $$n)
 PYTEST ?= python3 -m pytest
+comma := ,
+space := $(subst ,, )
 PYTHON_EXE ?= python3
 LAYOUT_SOURCES := layout/vernier_array.py spice/vernier_array.spice spice/delay_stage.spice \
 	spice/tspc_arbiter.spice spice/line_decoupling.spice
@@ -20,7 +22,8 @@ fast_cold := --corner ff_105C_1v89 --at vdd=1.71 --at temp=-20
 fast_low := --corner ff_105C_1v89 --at vdd=1.71
 slow_high := --corner ss_n20C_1v71 --at vdd=1.89
 
-.PHONY: run test unit layout cosim signoff stage trim trim_settle conditioner array corners mismatch crossings plots clean
+.PHONY: run test unit layout cosim signoff stage trim trim_settle conditioner array corners mismatch crossings \
+	droop_recovery_fine plots clean
 
 # TYPICAL TRANSFER
 run: layout cosim
@@ -85,6 +88,10 @@ crossings: layout cosim
 		done; \
 	done; \
 	exit $$status
+
+# THE RECOVERY ROW AT HALF THE TIME STEP, FOR ITS STEP ERROR, NOT IN CI
+droop_recovery_fine: layout cosim
+	signoff sim -j $(CORES) $(CONFIG) $@ --corner $(subst $(space),$(comma),$(CORNERS)) --out build/$@
 
 # PICTURES FOR THE DOCS
 # The datasheet's curves come from the last sign-off run in build/signoff, and matplotlib goes into

@@ -118,10 +118,11 @@ def droop_shifts(spec, bench, corner, cases):
 def plot_droop(spec, output):
     figure, axes = plt.subplots(figsize=SIZE)
     labels = ["droop before\nstart", "droop between\nedges", "droop at\ncatch-up", "settled low\nsupply",
-              "recovery at\nlaunch"]
+              "recovery at\nlaunch", "recovery\n+1 ns", "recovery\n+2 ns", "recovery\n+3 ns"]
     for offset, corner in enumerate(CORNERS):
         shifts = droop_shifts(spec, "droop", corner, ["before", "between", "catchup"])
         shifts += droop_shifts(spec, "droop_lasting", corner, ["lasting", "recovery"])
+        shifts += droop_shifts(spec, "droop_recovery", corner, ["recovery_1ns", "recovery_2ns", "recovery_3ns"])
         axes.bar([index + 0.27 * (offset - 1) for index in range(len(labels))], shifts, width=0.27,
                  color=COLOURS[corner], label=corner)
     axes.axhline(2, color="grey", linestyle="--", linewidth=0.8)

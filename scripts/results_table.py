@@ -11,6 +11,7 @@ SOURCES = {
     "transfer": "extracted array, schematic bias and conditioners",
     "droop": "extracted array, schematic bias and conditioners",
     "droop_lasting": "extracted array, schematic bias and conditioners",
+    "droop_recovery": "extracted array, schematic bias and conditioners",
     "startup": "schematic bias, extracted array as load",
     "stability": "schematic",
     "model": "model, from the extracted array",
