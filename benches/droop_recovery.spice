@@ -11,14 +11,14 @@
 .param droop_edge = 1n
 .param droop_depth = 90m
 .param vtop = {max(vdd, 1.8)}
-.param measured = 5
-.param low = 0
-.param delay = 1n
-.param recovery = {launch0 + measured*period + delay}
+.csparam vtop = {vtop}
+.csparam droop_depth = {droop_depth}
+.csparam droop_edge = {droop_edge}
 
 * SUPPLY
-vsupply vdd_source 0 pwl(0 {vtop - low*droop_depth} {recovery} {vtop - low*droop_depth}
-+ {recovery + droop_edge} {vtop})
+* The control section sets each run's wave. A new wave and no reset keeps a single copy of the
+* circuit, which holds about 1.5 GB.
+vsupply vdd_source 0 pwl(0 {vtop} 1 {vtop})
 rsupply vdd_source vdd 0.5
 
 * LAUNCH CLOCK AND REPLICA PATH
@@ -61,10 +61,10 @@ let run = 0
 while run <= 3
   set label = quiet
   if run > 0
-    let delay_s = run*1e-9
-    alterparam low = 1
-    alterparam delay = $&delay_s
-    reset
+    let low = vtop - droop_depth
+    let recovery = 2e-9 + 5*20e-9 + run*1e-9
+    let recovered = recovery + droop_edge
+    alter @vsupply[pwl] = [ 0 $&low $&recovery $&low $&recovered $&vtop ]
   end
   if run = 1
     set label = recovery_1ns
