@@ -891,6 +891,81 @@ INL budget missed on a new mismatch draw
   would have kept the old draw. It was not done, because it chooses the samples rather than the
   circuit.
 
+Recovery edge while the lines run
+  The droop_lasting bench recovers at the launch edge, before the stop edge enters. A new bench,
+  droop_recovery, converts continuously at 0.83 ns from an operating point 90 mV low and recovers
+  with a 1 ns edge 1, 2 or 3 ns after the launch edge of the sixth conversion, while both lines run,
+  against the same conversion on the steady supply. On the circuits of commit 9663cb8 at a 10 ps
+  maximum step (``signoff sim signoff/selkie_vernier.toml droop_recovery --corner C``):
+
+  ============== ============ ============ ============
+  Corner         +1 ns (LSB)  +2 ns (LSB)  +3 ns (LSB)
+  ============== ============ ============ ============
+  tt_027C_1v80   -1.675       -1.519       -1.153
+  ss_n20C_1v71   -2.088       -1.927       -1.533
+  ff_105C_1v89   -0.941       -0.890       -0.579
+  ============== ============ ============ ============
+
+  The same bench at a 5 ps step (droop_recovery_fine, the deck of commit 5b3fa0e) read:
+
+  ============== ============ ============ ============
+  Corner         +1 ns (LSB)  +2 ns (LSB)  +3 ns (LSB)
+  ============== ============ ============ ============
+  tt_027C_1v80   -1.689       -1.513       -1.147
+  ss_n20C_1v71   -2.105       -1.932       -1.528
+  ff_105C_1v89   -0.950       -0.856       -0.576
+  ============== ============ ============ ============
+
+  The two steps differ by at most 0.034 LSB, so the miss at ss is not the step's error. The row
+  stands in signoff/pending. Measured in the first operating conversion in place of the sixth, the
+  drooped runs at ss read 0.16 to 0.17 LSB less (-1.914 and -1.765 LSB at +1 and +2 ns).
+
+  The taps of a run at ss with the edge 2 ns after the launch of the first operating conversion show
+  the cause. On the settled low supply the start stage is 7.4 % and the stop stage 8.6 % slower than
+  on the steady supply, which keeps the LSB (the supply resistor sets that balance). After the edge
+  both run within 1 % of the steady supply's stages. The start line turns the interval into a lead
+  of stages at the speed it has while the stop edge enters, and both lines close that lead at the
+  speed they have after the edge. The crossing therefore comes early by about the interval times the
+  start line's slowdown, 0.83 ns times 7 %, or 2.5 LSB, for an edge just after the stop edge enters,
+  and the error falls to the settled supply's figure as the edge moves toward the catch-up, about
+  5.5 ns after the launch at ss. A short droop from the steady supply builds the lead at the steady
+  speed and slows both lines alike after it, which changes nothing, so the droop bench never showed
+  it. Holding the LSB on a settled low supply and holding the speed across a recovery cannot both
+  come from shaping the two lines' shares. Only line speeds that move less with a settled supply
+  serve both.
+
+  The stage bench (fixed bias, the stages at vdd plus and minus 45 mV) gave the stage's own part:
+  the start stage 6.7 % and the stop stage 8.5 % slower for 90 mV less at ss_n20C_1v71, 4.0 and 5.6
+  % at tt_027C_1v80 and 2.3 and 3.6 % at ff_105C_1v89. A twice wider switch and enable moved it by
+  less than 0.3 %, and a longer starving device raised it to 8.1 and 10.1 % (W=8 L=0.5) and 9.1 and
+  11.4 % (W=16 L=1). Three attempts followed, each on a working tree of its own:
+
+  1. Restoring PMOS W=7 in place of 3.5, the array drawn from it. The stage bench read 4.7 and 6.6 %
+     at ss. On the extracted macro, with the edge 1 ns after the launch in the first operating
+     conversion at ss (-1.914 LSB before), the shift read -1.343 LSB, but the LSB grew from 22.2 to
+     30.7 ps, so the error in time fell only from 43 to 41 ps. Not kept.
+  2. A supply compensation in the mirror: a resistor of 5,600 squares from vdd into an NMOS diode,
+     whose copy a PMOS mirror turns into a current into pgate, so that the master carries less as
+     vdd rises. xmnmaster was widened to W=2.6 to keep the line currents. A DC deck with the
+     line_bias bench's replica starving devices read the stop line's current 2.2, 1.9 and 1.6 %
+     higher for 90 mV less at ss, tt and ff than before, and the nominal currents 1.9, 1.6 and 1.1 %
+     (start) and 2.4, 1.9 and 1.3 % (stop) lower. droop_recovery at ss read -1.697 LSB at +1 ns,
+     inside the row, but droop_lasting at ss, 105 C and 1.71 V rose from 0.875 to 1.529 LSB, because
+     a common gain speeds the start line by more picoseconds than the stop line and so moves the
+     settled supply's LSB. It read 0.628 LSB at ff, -20 C and 1.71 V (0.667 before) and 1.082 LSB at
+     tt, -20 C and 1.80 V, there on the edge at the launch, and the transfer bench read 1.492 mW at
+     tt_027C_1v80 (1.488 before). The other ten droop_lasting points, the 5 ps step and the mismatch
+     rows, whose samples every added device redraws, were not run on it, so it is not merged.
+  3. Attempt 2 with the supply resistor at 680 squares and 40 start units, to restore that balance.
+     droop_lasting read 1.269 LSB at ss, 105 C and 1.71 V and 0.752 LSB at tt, -20 C and 1.71 V
+     (0.661 before), but droop_recovery at ss read -2.141 LSB at +1 ns, since the resistor gives the
+     start line back its supply slope. Not kept.
+
+  Attempt 2 comes nearest. A compensation that speeds the stop line about t1/t2 times as much as the
+  start line on a low supply would also keep droop_lasting's margin. Its resistor branch and copies
+  draw more current, and row power has about 8 uW left after attempt 2, so it needs power taken
+  elsewhere first. That was not run.
+
 Cascode headroom at the crossings
 ---------------------------------
 
@@ -1531,3 +1606,10 @@ First conversion after arm is slow
   array, commit 6949357), because the lines and their bias start from rest. The control logic
   discards that conversion, so the transfer and droop benches now convert once before the measured
   conversions and leave that conversion out.
+
+Each reset kept another copy of the macro
+  The first droop_recovery deck set each run's supply with ``alterparam`` and ``reset``. Every reset
+  loaded another copy of the extracted macro and kept the old one, about 1.5 GB each, and the fourth
+  run at a 5 ps step held 7.0 to 7.7 GB where the Makefile allows 4 GB a run. The deck now writes
+  each run's wave into the supply with ``alter @vsupply[pwl]`` and reruns the transient on the one
+  circuit. A short run of the new deck held 3.2 GB through all four transients.

@@ -305,3 +305,9 @@ named in the README.
      - minor
      - The README and the datasheet name the transfer bench's sequence and that case.
      - documents only.
+   * - 35
+     - A supply settled 90 mV low that recovers 1 ns after the sixth launch edge moved the code
+       2.09 LSB at ss.
+     - serious
+     - Open in signoff/pending. Line speed moves 7 % with a settled supply.
+     - row droop_recovery (commit 962ccd9).

@@ -44,11 +44,14 @@ Every row of the specification is met, and the project's own rows that fail (sto
 power_budget, inl_budget and offset) now stand in signoff/pending. A clean-clone run of commit
 2edb1cc, which lists them, printed the same values.csv in both configurations and ended SIGNOFF OPEN
 for the macro and SIGNOFF PASS for the array. The stretch row lsb_tempco is met and the stretch row
-dnl is missed. The transistor rows simulate the drawn and extracted array (capacitance only) with
-the conditioners, bias and mirror on their schematics with estimated wire loads, and the control
-logic in Icarus inside ngspice. The model rows come from the model characterised at the same corner
-and mismatch sample. The margin is the distance to the nearer limit in per cent of that limit, at
-the worst corner. doc/datasheet.rst holds the same figures, generated from the run's values.csv.
+dnl is missed. Row droop_recovery came after that run, and its figures come from `signoff sim` runs
+of its bench on the circuits of commit 9663cb8, which are those of commit 14dd28c. It is unmet at ss
+and stands in signoff/pending. The transistor rows simulate the drawn and extracted array
+(capacitance only) with the conditioners, bias and mirror on their schematics with estimated wire
+loads, and the control logic in Icarus inside ngspice. The model rows come from the model
+characterised at the same corner and mismatch sample. The margin is the distance to the nearer limit
+in per cent of that limit, at the worst corner. doc/datasheet.rst holds the same figures, generated
+from the run's values.csv.
 
 | Row | Limit | tt_027C_1v80 | ss_n20C_1v71 | ff_105C_1v89 | Margin (%) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,6 +74,7 @@ the worst corner. doc/datasheet.rst holds the same figures, generated from the r
 | stop_line (ns), greatest of five samples | at most 9.0 | 7.64 | 9.31 | 6.64 | -3.4 | model characterisation, extracted | unmet at ss, pending |
 | droop_lasting (LSB), supply settled 90 mV low and its recovery edge | at most 2 | 0.710 | 0.527 | 0.622 | 64.5 | extracted | met |
 | droop_lasting at the crossings (LSB), worst | at most 2 | 0.700 (4 points) | 0.875 (105 C, 1.71 V), 0.713 (1.89 V) | 0.817 (-20 C, 1.89 V), 0.667 (1.71 V) | 56.2 | extracted | met |
+| droop_recovery (LSB), settled low supply recovering 1, 2 or 3 ns after the launch edge | at most 2 | 1.675 | 2.088 | 0.941 | -4.4 | extracted | unmet at ss, pending |
 | inl_budget (LSB), worst of five samples | at most 1.0 | 0.906 | 1.219 | 0.625 | -21.9 | model | unmet at ss, pending |
 | droop_budget (LSB) | at most 1.0 | 0.681 | 0.448 | 0.680 | 31.9 | extracted | met |
 | power_budget (mW) | at most 1.30 | 1.488 | | | -14.5 | extracted | unmet, pending |
@@ -100,6 +104,18 @@ Row droop_lasting holds a supply that has sat 90 mV low until the bias settled (
 supply and temperature. Before the supply resistor on vbn_start it read 2.46 LSB at ss, 105 C and
 1.71 V (design notes, "Supply that stays low"). Row droop holds the short droops that land before
 the start edge, between the edges and at catch-up.
+
+Row droop_recovery converts at 0.83 ns from a supply settled 90 mV low and recovers with a 1 ns edge
+1, 2 or 3 ns after the launch edge of the sixth conversion, while both lines run. It reads -2.088,
+-1.927 and -1.533 LSB at ss, past its 2 LSB at 1 ns, and at worst -1.675 LSB at tt and -0.941 LSB at
+ff. The same bench at a 5 ps step in place of 10 ps (`make droop_recovery_fine`, not in CI, run on
+the deck of commit 5b3fa0e) read -1.689, -2.105 and -0.950 LSB at worst at tt, ss and ff, within
+0.034 LSB of the 10 ps figures. On the settled low supply both lines run about 7 % slower at ss,
+which keeps the LSB but not the speed. An interval turned into a lead of stages before the edge is
+therefore closed at the faster speed after it, and the code reads low by about that share of the
+interval. The row stands in signoff/pending. Of three recorded attempts, a supply compensation in
+the mirror came nearest (1.697 LSB at ss), but the other rows were not all run on it (design notes,
+"Recovery edge while the lines run").
 
 The array's configuration passed DRC (the kit's KLayout deck and Magic's full rules), LVS and
 extraction, and all four planted faults were caught: the start-up slip by row startup, the encoder
@@ -206,7 +222,9 @@ both first. The block benches that carry no row run with `make stage`, `make tri
 `make trim_settle`, `make conditioner` and `make array` (trim_settle takes about an hour a corner),
 `make corners` runs every row bench at the three corners one at a time, `make mismatch` runs five
 fixed-seed mismatch samples of the array bench at each corner, and `make crossings` runs the
-shortest bench of each block at four crossings of the supply and temperature ranges. None of these
+shortest bench of each block at four crossings of the supply and temperature ranges, and
+`make droop_recovery_fine` runs the droop_recovery bench at a 5 ps step at the three corners
+(about 80 minutes a corner). None of these
 run in CI. The line_bias bench (`signoff sim signoff/selkie_vernier.toml line_bias --samples N`)
 shows the bias chain's spread over mismatch in seconds. `make plots` draws the layout picture and
 the datasheet's curves from the last sign-off run in build/signoff.
@@ -222,7 +240,9 @@ each). The two-core budget is 150 CPU minutes and 40 minutes on 8 cores, so the 
 stands in signoff/pending as ci_cpu_time. On a two-core machine the Makefile runs two benches at a
 time, and the CPU time alone would set 170 to 190 minutes, past the 120 minutes of CI there. The
 transfer runs, the sixteen model characterisations and the thirteen droop_lasting runs take most of
-it (design notes, "Two-core budget").
+it (design notes, "Two-core budget"). The droop_recovery bench adds three more extracted
+whole-macro jobs, each four 114 ns transients, which took 46 to 47 minutes of one core each in
+`signoff sim` with six runs sharing the machine, so CI grows by about 140 CPU minutes.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It
 runs the benches at the specification's corners and holds each figure to the locked limits in
