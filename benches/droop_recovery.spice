@@ -57,12 +57,17 @@ end
 
 * Run 0 is the reference, and runs 1 to 3 recover 1, 2 and 3 ns after the launch edge. Each run
 * ends once the stop edge has passed tap 56 in the measured conversion.
+let launch = 2e-9 + 5*20e-9
+let window_end = launch + 10e-9
+let taps_end = launch + 12e-9
+let capture = launch + 11.9e-9
+let edge_from = launch - 1e-9
+let low = vtop - droop_depth
 let run = 0
 while run <= 3
   set label = quiet
   if run > 0
-    let low = vtop - droop_depth
-    let recovery = 2e-9 + 5*20e-9 + run*1e-9
+    let recovery = launch + run*1e-9
     let recovered = recovery + droop_edge
     alter @vsupply[pwl] = [ 0 $&low $&recovery $&low $&recovered $&vtop ]
   end
@@ -78,11 +83,6 @@ while run <= 3
   tran 20p 114n 0 $&max_step
 
   let vhalf = vecmax(v(vdd_source))/2
-  let launch = 2e-9 + 5*20e-9
-  let window_end = launch + 10e-9
-  let taps_end = launch + 12e-9
-  let capture = launch + 11.9e-9
-  let edge_from = launch - 1e-9
 
   let index0 = run*100
   meas tran start_at$&index0 when v(start)=$&vhalf rise=1 from=$&edge_from to=$&window_end
