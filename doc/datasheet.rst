@@ -105,12 +105,13 @@ Every figure below comes from one ``bash .ci/run`` in a clean clone of commit 14
 with capacitance only, with the conditioners, bias and mirror on their schematics with estimated
 wire loads. The model rows come from the model characterised at the same corner and mismatch
 sample. A row with samples shows the worst of its five fixed-seed mismatch samples, and
-line_lsb_sigma their sigma. Every row of the specification is met. Four of the project's own rows
-(stop_line, power_budget, inl_budget and offset) are unmet and stand in signoff/pending. Row
-droop_recovery came after that run, and its figures (below, under supply droop) come from
-``signoff sim`` runs of its bench on the same circuits. It is unmet at ss and also stands in
-signoff/pending. The
-stretch row lsb_tempco is met and the stretch row dnl, which gates nothing, is missed.
+line_lsb_sigma their sigma. Every row of the specification is met except the droop row, which a
+supply settled 90 mV low and recovering 1 ns after the launch edge misses at ss_n20C_1v71 (row
+droop_recovery, 2.088 LSB against 2). Five of the project's own rows (stop_line, power_budget,
+inl_budget, offset and droop_recovery) are unmet and stand in signoff/pending. Row droop_recovery
+came after that run, and its figures (below, under supply droop) come from ``signoff sim`` runs of
+its bench on the same circuits. The stretch row lsb_tempco is met and the stretch row dnl, which
+gates nothing, is missed.
 
 .. include:: results_table.rst
 
@@ -132,9 +133,9 @@ through a fast edge.
 
 A settled low supply that recovers while both lines run, 1, 2 or 3 ns after the launch edge, moves
 the mid-scale code by at most 1.675 LSB at tt_027C_1v80 and 0.941 LSB at ff_105C_1v89, but by
-2.088 LSB at ss_n20C_1v71, past the 2 LSB of row droop_recovery (open). The code reads low by about
-the interval times the lines' slowdown on the low supply, about 7 % at ss_n20C_1v71, for an edge
-just after the stop edge enters, and by less as the edge comes later.
+2.088 LSB at ss_n20C_1v71, past the specification's 2 LSB (row droop_recovery, unmet). The code
+reads low by about the interval times the lines' slowdown on the low supply, about 7 % at
+ss_n20C_1v71, for an edge just after the stop edge enters, and by less as the edge comes later.
 
 Offset before trim: the code at zero interval reads 0 at every corner, since no code lies below 0.
 The line through the 63 transitions (each column's tap meeting point plus the arbiters' threshold,

@@ -311,3 +311,9 @@ named in the README.
      - serious
      - Open in signoff/pending. Line speed moves 7 % with a settled supply.
      - row droop_recovery (commit 962ccd9).
+   * - 36
+     - The README and the datasheet called every specification row met, though row droop_recovery,
+       a case of the droop row, misses at ss.
+     - moderate
+     - Both name the droop row as missed at ss by row droop_recovery.
+     - documents only.

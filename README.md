@@ -40,25 +40,26 @@ Every figure below comes from one `bash .ci/run` in a clean clone of commit 14dd
 HOME (`signoff run` on signoff/selkie_vernier.toml and signoff/vernier_array.toml). The array's
 configuration ended SIGNOFF PASS. The macro's ended SIGNOFF FAIL, on row inl_budget, which
 signoff/pending did not yet list, and on the pending row of transition_error, which the run met.
-Every row of the specification is met, and the project's own rows that fail (stop_line,
-power_budget, inl_budget and offset) now stand in signoff/pending. A clean-clone run of commit
-2edb1cc, which lists them, printed the same values.csv in both configurations and ended SIGNOFF OPEN
-for the macro and SIGNOFF PASS for the array. The stretch row lsb_tempco is met and the stretch row
-dnl is missed. Row droop_recovery came after that run, and its figures come from `signoff sim` runs
-of its bench on the circuits of commit 9663cb8, which are those of commit 14dd28c. It is unmet at ss
-and stands in signoff/pending. The transistor rows simulate the drawn and extracted array
-(capacitance only) with the conditioners, bias and mirror on their schematics with estimated wire
-loads, and the control logic in Icarus inside ngspice. The model rows come from the model
-characterised at the same corner and mismatch sample. The margin is the distance to the nearer limit
-in per cent of that limit, at the worst corner. doc/datasheet.rst holds the same figures, generated
-from the run's values.csv.
+Every row of the specification is met except the droop row, which a supply settled 90 mV low and
+recovering 1 ns after the launch edge misses at ss_n20C_1v71 (row droop_recovery, 2.088 LSB against
+2). The project's own rows that fail (stop_line, power_budget, inl_budget, offset and
+droop_recovery) stand in signoff/pending. A clean-clone run of commit 2edb1cc, which lists the first
+four, printed the same values.csv in both configurations and ended SIGNOFF OPEN for the macro and
+SIGNOFF PASS for the array. The stretch row lsb_tempco is met and the stretch row dnl is missed. Row
+droop_recovery came after that run, and its figures come from `signoff sim` runs of its bench on the
+circuits of commit 9663cb8, which are those of commit 14dd28c. The transistor rows simulate the
+drawn and extracted array (capacitance only) with the conditioners, bias and mirror on their
+schematics with estimated wire loads, and the control logic in Icarus inside ngspice. The model rows
+come from the model characterised at the same corner and mismatch sample. The margin is the distance
+to the nearer limit in per cent of that limit, at the worst corner. doc/datasheet.rst holds the same
+figures, generated from the run's values.csv.
 
 | Row | Limit | tt_027C_1v80 | ss_n20C_1v71 | ff_105C_1v89 | Margin (%) | Source | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical, function (code errors) | 0 | 0 | 0 | 0 | | extracted, control logic | met |
 | range (ns) | at least 1.0 | 1.514 | 1.419 | 1.508 | 41.9 | extracted | met |
 | lsb (ps) | 16 to 35 | 24.03 | 22.52 | 23.93 | 35.7 | extracted | met |
-| droop (LSB) | at most 2 | 0.681 | 0.448 | 0.680 | 66.0 | extracted | met |
+| droop (LSB) | at most 2 | 0.681 | 0.448 | 0.680 | 66.0 | extracted | met for short droops, missed at ss by droop_recovery |
 | startup (%) | at most 10 | 0.0013 | 0.0017 | 0.0023 | 100.0 | extracted array as load | met |
 | power (mW) | at most 1.5 | 1.488 | | | 0.8 | extracted | met |
 | inl (LSB), worst of five samples | at most 1.5 | 0.906 | 1.219 | 0.625 | 18.7 | model | met |
