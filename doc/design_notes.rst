@@ -1544,6 +1544,12 @@ Two-core budget
   54 ns drooped transient of the whole macro, each from its own operating point, and the bench
   cannot share the droop bench's reference, since benches share no results.
 
+  The clean-clone run of commit 3532e5b added the droop_recovery bench at the three corners and
+  took 116.8 minutes of wall time and 506 CPU minutes (30,003 s user and 334 s system), with
+  nothing else on the machine. The macro's rows took 6,462 s of wall time and its faults 257 s. Its
+  largest process held 3.28 GB. Its run folders were not kept, so its per-bench times are not
+  recorded here.
+
 The notes below are from the first landing, on the schematic with the default solver.
 
 
