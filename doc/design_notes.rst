@@ -1547,8 +1547,30 @@ Two-core budget
   The clean-clone run of commit 3532e5b added the droop_recovery bench at the three corners and
   took 116.8 minutes of wall time and 506 CPU minutes (30,003 s user and 334 s system), with
   nothing else on the machine. The macro's rows took 6,462 s of wall time and its faults 257 s. Its
-  largest process held 3.28 GB. Its run folders were not kept, so its per-bench times are not
-  recorded here.
+  largest process held 3.28 GB. Its run folders were not kept. The clean-clone run of commit
+  1304dfe (documents and reasons only after 3532e5b) printed the same five failures with the same
+  figures and took 106.7 minutes of wall time and 452 CPU minutes (26,839 s user and 269 s system),
+  the macro's rows 5,825 s and its faults 276 s. From the file times of its run folders (wall time
+  of each run, six runs at a time on eight cores):
+
+  ==============  =====  ===========  ===============
+  Bench           Runs   Each (s)     All (minutes)
+  ==============  =====  ===========  ===============
+  droop_recovery  3      3,250-3,339  164.8
+  droop_lasting   13     344-397      79.5
+  model           16     188-253      62.4
+  transfer        3      1,215-1,233  61.1
+  droop           3      516-569      26.9
+  agreement       1      1,014        16.9
+  startup         7      64-97        9.1
+  tempco          1      264          4.4
+  flow            1      93           1.6
+  stability       3      0            0.0
+  logic           1      1            0.0
+  ==============  =====  ===========  ===============
+
+  droop_recovery alone now takes more than the whole budget of 150 CPU minutes. Its four 114 ns
+  transients a corner are the longest whole-macro runs in CI.
 
 The notes below are from the first landing, on the schematic with the default solver.
 
