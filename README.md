@@ -230,20 +230,19 @@ run in CI. The line_bias bench (`signoff sim signoff/selkie_vernier.toml line_bi
 shows the bias chain's spread over mismatch in seconds. `make plots` draws the layout picture and
 the datasheet's curves from the last sign-off run in build/signoff.
 
-CI took 72.5 minutes of wall time and 376 CPU minutes (user and system time of the whole `.ci/run`)
-on this machine's 8 cores in the run of commit 14dd28c, with five ngspice runs at a time, and the
-run of commit 2edb1cc (the same benches) 65.3 minutes and 337 CPU minutes. The run of commit
-914708d, before the droop_lasting bench, took 58.5 minutes and 218 CPU minutes, and earlier clean-
-clone runs took 39.8 to 52.6 minutes and 163 to 218 CPU minutes (commits 8907b43, 8e9c364, f51726e
-and 5bb6106), so the same work varies by a third from run to run on this machine. The droop_lasting
-bench adds thirteen extracted whole-macro runs (a 34 ns reference and a 54 ns drooped transient
-each). The two-core budget is 150 CPU minutes and 40 minutes on 8 cores, so the run misses it and
-stands in signoff/pending as ci_cpu_time. On a two-core machine the Makefile runs two benches at a
-time, and the CPU time alone would set 170 to 190 minutes, past the 120 minutes of CI there. The
-transfer runs, the sixteen model characterisations and the thirteen droop_lasting runs take most of
-it (design notes, "Two-core budget"). The droop_recovery bench adds three more extracted
-whole-macro jobs, each four 114 ns transients, which took 46 to 47 minutes of one core each in
-`signoff sim` with six runs sharing the machine, so CI grows by about 140 CPU minutes.
+CI took 106.7 minutes of wall time and 452 CPU minutes (user and system time of the whole `.ci/run`)
+on this machine's 8 cores in the run of commit 1304dfe, with six ngspice runs at a time, and the run
+of commit 3532e5b (the same benches) 116.8 minutes and 506 CPU minutes. These are the first runs
+with the droop_recovery bench, whose three extracted whole-macro jobs of four 114 ns transients took
+54 to 56 minutes each, 165 minutes in all. The runs of commits 14dd28c and 2edb1cc, before that
+bench, took 72.5 and 65.3 minutes and 376 and 337 CPU minutes, and earlier clean-clone runs before
+the droop_lasting bench 39.8 to 58.5 minutes and 163 to 218 CPU minutes (commits 8907b43, 8e9c364,
+f51726e, 5bb6106 and 914708d), so the same work varies by a third from run to run on this machine.
+The two-core budget is 150 CPU minutes and 40 minutes on 8 cores, so the run misses it and stands in
+signoff/pending as ci_cpu_time. On a two-core machine the Makefile runs two benches at a time, and
+the CPU time alone would set 226 to 253 minutes, past the 120 minutes of CI there. The
+droop_recovery, droop_lasting, model and transfer runs take most of it (design notes, "Two-core
+budget").
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It
 runs the benches at the specification's corners and holds each figure to the locked limits in
