@@ -1572,6 +1572,14 @@ Two-core budget
   droop_recovery alone now takes more than the whole budget of 150 CPU minutes. Its four 114 ns
   transients a corner are the longest whole-macro runs in CI.
 
+  The runs start in the order of the rows. In the clean-clone run of commit 343cdc4, with the
+  droop_recovery row last, its three runs started 49 minutes in and ended 115 minutes in, and the
+  whole run took 123.3 minutes of wall time and 529 CPU minutes (31,439 s user and 322 s system).
+  Commit 9814453 puts that row first among the own rows. Its clean-clone run started the three
+  runs 28 to 30 minutes in and took 90.2 minutes of wall time and 457 CPU minutes (27,146 s user
+  and 300 s system), with the same values.csv. The order saves wall time only; the CPU time stays
+  three times the budget.
+
 The notes below are from the first landing, on the schematic with the default solver.
 
 

@@ -238,6 +238,9 @@ with the droop_recovery bench, whose three extracted whole-macro jobs of four 11
 bench, took 72.5 and 65.3 minutes and 376 and 337 CPU minutes, and earlier clean-clone runs before
 the droop_lasting bench 39.8 to 58.5 minutes and 163 to 218 CPU minutes (commits 8907b43, 8e9c364,
 f51726e, 5bb6106 and 914708d), so the same work varies by a third from run to run on this machine.
+The runs start in the order of the rows, so the droop_recovery row now comes first among the
+project's own rows: the clean-clone run of commit 343cdc4, with it last, took 123.3 minutes and 529
+CPU minutes, and that of commit 9814453, with it first, 90.2 minutes and 457 CPU minutes.
 The two-core budget is 150 CPU minutes and 40 minutes on 8 cores, so the run misses it and stands in
 signoff/pending as ci_cpu_time. On a two-core machine the Makefile runs two benches at a time, and
 the CPU time alone would set 226 to 253 minutes, past the 120 minutes of CI there. The
